@@ -1,0 +1,40 @@
+# ============================================================================
+# Makefile  tests, sign-off and the main receiver run
+# ============================================================================
+
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt_1v80_27c
+
+.PHONY: test unit signoff chain sim pattern
+
+# ----------------------------------------------------------------------------
+# What CI runs
+# ----------------------------------------------------------------------------
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending ----"; cat signoff/pending; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
+# Main job: the receiver on the test frame at the typical corner
+# ----------------------------------------------------------------------------
+chain:
+	ROUSELF_PLOT=$(CURDIR)/doc/chain.png \
+		signoff sim signoff/rouself.toml chain --corner $(CORNER) --samples 0
+
+# One bench at one corner while designing: make sim BENCH=amp_ac CORNER=ss_1v62_0c
+sim:
+	signoff sim signoff/rouself.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# The testbench envelope of the test frame is generated from its case file
+pattern:
+	$(PYTHON) -m rouself pattern-spice > benches/pattern.spice

@@ -1,0 +1,264 @@
+# ============================================================================
+# __main__.py  command testbenches and generators
+# ============================================================================
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import manchester, trim
+from .ngspice import SimulationError
+from .receiver import TRIM_TEMP, TRIM_VDD, Receiver, threshold_search
+
+PATTERN = "tests/cases/pattern.txt"
+
+
+def _environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"missing environment: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def _open_receiver():
+    environment = _environment()
+    root = os.getcwd()
+    receiver = Receiver(root, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                        environment["SIGNOFF_DIR"], manchester.load_pattern(PATTERN))
+    return receiver, float(environment["SIGNOFF_TEMP"]), float(environment["SIGNOFF_VDD"])
+
+
+def _trimmed(receiver):
+    receiver.set_conditions(TRIM_TEMP, TRIM_VDD)
+    try:
+        result = trim.trim(receiver)
+    except trim.TrimRejected as rejection:
+        print(f"trim: part rejected: {rejection}")
+        print("trim_rejected = 1")
+        return None
+    for code, carrier_mv, level in result.reads:
+        print(f"trim read: code {code:2d}, {carrier_mv:.2f} mV, data {'high' if level else 'low'}")
+    print(f"code = {result.code}")
+    return result.code
+
+
+def _report_time(receiver):
+    print(f"time: {receiver.cpu_s():.0f} s of wall clock for "
+          f"{receiver.simulated_s * 1e3:.1f} ms simulated")
+
+
+# ----------------------------------------------------------------------------
+# Threshold bench
+# ----------------------------------------------------------------------------
+
+def threshold():
+    receiver, temp, vdd = _open_receiver()
+    code = _trimmed(receiver)
+    if code is None:
+        return 0
+    receiver.set_conditions(temp, vdd)
+    threshold_mv, trials = threshold_search(receiver, code)
+    for carrier_mv, woke in trials:
+        print(f"trial: {carrier_mv:.3f} mV, {'wakes' if woke else 'quiet'}")
+    _report_time(receiver)
+    if threshold_mv is None:
+        print("threshold: no wake-up level inside the search range")
+        return 0
+    print(f"threshold_mv = {threshold_mv:.3f}")
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# Chain bench
+# ----------------------------------------------------------------------------
+
+CHAIN_CARRIERS_MV = (4.0, 0.4, 10.0, 20.0)
+
+
+def _label(carrier_mv):
+    return f"{carrier_mv:g}".replace(".", "v") + "mv"
+
+
+def chain(plot_path=None):
+    receiver, temp, vdd = _open_receiver()
+    code = _trimmed(receiver)
+    if code is None:
+        return 0
+    receiver.set_conditions(temp, vdd)
+    bits = receiver.pattern_bits
+    traces = ("v(lf_in)", "v(xmacro.det_main)", "v(xmacro.det_rep)") if plot_path else ()
+    records = {}
+    for carrier_mv in CHAIN_CARRIERS_MV:
+        times, data, extra = receiver.pattern(code, carrier_mv, traces)
+        records[carrier_mv] = (times, data, extra)
+        label = _label(carrier_mv)
+        if carrier_mv < 1.0:
+            count = manchester.toggles(times, data, vdd, times[0], times[-1])
+            print(f"toggles_{_quiet_label(carrier_mv)} = {count}")
+            continue
+        level, rising, falling = manchester.edges(times, data, vdd)
+        received = manchester.decode(rising, len(bits)) if not level else None
+        print(f"decoded_{label}: {''.join(map(str, received)) if received else 'nothing'}")
+        print(f"bit_errors_{label} = {manchester.bit_errors(bits, received)}")
+        errors = manchester.width_errors(times, data, vdd, receiver.chips)
+        if errors is None:
+            print(f"width_{label}: pulse count differs from the frame")
+        else:
+            print(f"width_error_{label}_us = {manchester.worst(errors) * 1e6:.1f}")
+    _report_time(receiver)
+    if plot_path:
+        _plot_chain(plot_path, records, vdd)
+    return 0
+
+
+def _quiet_label(carrier_mv):
+    return "0mv4" if abs(carrier_mv - 0.4) < 1e-9 else _label(carrier_mv)
+
+
+def _plot_chain(path, records, vdd):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    times, data, extra = records[4.0]
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(8, 6))
+    axes[0].plot(times * 1e3, extra["v(lf_in)"] * 1e3, linewidth=0.3)
+    axes[0].set_ylabel("lf_in (mV)")
+    axes[1].plot(times * 1e3, extra["v(xmacro.det_main)"] * 1e3, label="det_main")
+    axes[1].plot(times * 1e3, extra["v(xmacro.det_rep)"] * 1e3, label="det_rep")
+    axes[1].set_ylabel("detector (mV)")
+    axes[1].legend(loc="upper right")
+    axes[2].plot(times * 1e3, data, color="black")
+    axes[2].set_ylabel("data (V)")
+    axes[2].set_xlabel("time (ms)")
+    axes[0].set_title("4 mV peak frame at tt_1v80_27c, schematic")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+# ----------------------------------------------------------------------------
+# Function bench post-processing and generators
+# ----------------------------------------------------------------------------
+
+def function_post(record_path):
+    """Decode the data pin written by the function deck."""
+    if not os.path.exists(record_path):
+        raise SystemExit(f"{record_path} was not written by the deck")
+    table = np.loadtxt(record_path, ndmin=2)
+    if table.shape[1] < 4:
+        raise SystemExit(f"{record_path}: expected columns time, data, time, vdd")
+    times, data, vdd = table[:, 0], table[:, 1], float(np.median(table[:, 3]))
+    bits = manchester.load_pattern(PATTERN)
+    level, rising, falling = manchester.edges(times, data, vdd)
+    received = manchester.decode(rising, len(bits)) if not level else None
+    print(f"decoded: {''.join(map(str, received)) if received else 'nothing'}")
+    print(f"bit_errors = {manchester.bit_errors(bits, received)}")
+    errors = manchester.width_errors(times, data, vdd, manchester.chips(bits))
+    if errors is not None:
+        print(f"width_error_us = {manchester.worst(errors) * 1e6:.1f}")
+    return 0
+
+
+def pattern_spice():
+    bits = manchester.load_pattern(PATTERN)
+    from .receiver import PATTERN_START_S
+    points = manchester.envelope_points(manchester.chips(bits), PATTERN_START_S)
+    print("* " + "=" * 76)
+    print("* pattern.spice  carrier envelope of the test frame")
+    print("* " + "=" * 76)
+    print(f"* Generated by 'python3 -m rouself pattern-spice' from {PATTERN}.")
+    print("venv_pattern env_pattern 0 " + manchester.spice_pwl(points))
+
+
+# ----------------------------------------------------------------------------
+# Start-up bench post-processing
+# ----------------------------------------------------------------------------
+
+CODE_CHANGE_S = 60e-3
+SETTLE_TOLERANCE_V = {"amp_out": 2e-3, "det_main": 0.5e-3, "det_rep": 0.5e-3}
+
+
+def _columns(path, count):
+    if not os.path.exists(path):
+        raise SystemExit(f"{path} was not written by the deck")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 2 * count:
+        raise SystemExit(f"{path}: expected {2 * count} columns, found {table.shape[1]}")
+    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
+
+
+def settle_time(times, traces, targets, tolerances, stop_s):
+    """Last time inside [0, stop_s] at which any trace lies outside its band."""
+    inside = times <= stop_s
+    last = 0.0
+    for name, trace in traces.items():
+        outside = np.abs(trace[inside] - targets[name]) > tolerances[name]
+        if np.any(outside):
+            last = max(last, float(times[inside][np.nonzero(outside)[0][-1]]))
+    return last
+
+
+def startup_post(folder):
+    _, operating = _columns(os.path.join(folder, "startup_op.dat"), 4)
+    targets = dict(zip(("amp_out", "det_main", "det_rep"), (float(v[-1]) for v in operating)))
+    vdd = float(operating[3][-1])
+    worst_settle, total_toggles = 0.0, 0
+    for ramp in ("10us", "10ms"):
+        times, (data, supply, amp_out, det_main, det_rep, hold) = _columns(
+            os.path.join(folder, f"startup_{ramp}.dat"), 6)
+        traces = {"amp_out": amp_out, "det_main": det_main, "det_rep": det_rep}
+        settle = settle_time(times, traces, targets, SETTLE_TOLERANCE_V, CODE_CHANGE_S)
+        if settle >= times[times <= CODE_CHANGE_S][-1]:
+            print(f"settle_{ramp}: not settled within {CODE_CHANGE_S * 1e3:.0f} ms; "
+                  "the figure below is a lower bound")
+        count = manchester.toggles(times, data, vdd, times[0], times[-1])
+        _, _, hold_falling = manchester.edges(times, hold, vdd)
+        released = times >= (hold_falling[0] if hold_falling.size else times[-1])
+        peak = float(np.max(det_main[released] - det_rep[released])) if np.any(released) else 0.0
+        print(f"settle_{ramp}_ms = {settle * 1e3:.2f}")
+        print(f"toggles_{ramp} = {count}")
+        if hold_falling.size:
+            print(f"release_{ramp}_ms = {hold_falling[0] * 1e3:.2f}")
+        else:
+            print(f"release_{ramp}: hold never fell")
+        print(f"det_diff_peak_{ramp}_mv = {peak * 1e3:.3f}")
+        worst_settle = max(worst_settle, settle)
+        total_toggles += count
+    print(f"settle_ms = {worst_settle * 1e3:.2f}")
+    print(f"toggles = {total_toggles}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="rouself")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("threshold")
+    chain_parser = commands.add_parser("chain")
+    chain_parser.add_argument("--plot")
+    post_parser = commands.add_parser("function-post")
+    post_parser.add_argument("record", nargs="?", default=None)
+    commands.add_parser("pattern-spice")
+    commands.add_parser("startup-post")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "threshold":
+            return threshold()
+        if arguments.command == "chain":
+            return chain(arguments.plot or os.environ.get("ROUSELF_PLOT"))
+        if arguments.command == "function-post":
+            record = arguments.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."),
+                                                      "function.dat")
+            return function_post(record)
+        if arguments.command == "startup-post":
+            return startup_post(os.environ.get("SIGNOFF_DIR", "."))
+        return pattern_spice()
+    except (SimulationError, manchester.MeasurementError) as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

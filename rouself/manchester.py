@@ -1,0 +1,181 @@
+# ============================================================================
+# manchester.py  Manchester frames, carrier envelope and data-pin decoding
+# ============================================================================
+
+import numpy as np
+
+CHIP_S = 250e-6
+CARRIER_HZ = 125e3
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Frames
+# ----------------------------------------------------------------------------
+
+def load_pattern(path):
+    bits = None
+    with open(path) as source:
+        for line in source:
+            text = line.split("#", 1)[0].strip()
+            if not text:
+                continue
+            if bits is not None or set(text) - {"0", "1"}:
+                raise MeasurementError(f"{path}: expected one line of 0 and 1, got '{text}'")
+            bits = [int(character) for character in text]
+    if not bits:
+        raise MeasurementError(f"{path}: no pattern")
+    return bits
+
+
+def chips(bits):
+    """IEEE 802.3 convention: a 1 is low then high, a 0 is high then low."""
+    sequence = []
+    for bit in bits:
+        if bit not in (0, 1):
+            raise MeasurementError(f"bit {bit!r} is not 0 or 1")
+        sequence += [0, 1] if bit else [1, 0]
+    return sequence
+
+
+def envelope_points(chip_sequence, start_s, chip_s=CHIP_S, edge_s=1e-6):
+    """Piecewise-linear carrier envelope, 1 while a chip is high."""
+    points = [(0.0, 0.0)]
+    level = 0
+    for index, chip in enumerate(chip_sequence + [0]):
+        if chip != level:
+            edge = start_s + index * chip_s
+            points += [(edge, float(level)), (edge + edge_s, float(chip))]
+            level = chip
+    return points
+
+
+def spice_pwl(points):
+    body = " ".join(f"{time:.9g} {value:g}" for time, value in points)
+    return f"pwl({body})"
+
+
+# ----------------------------------------------------------------------------
+# Data-pin measurements
+# ----------------------------------------------------------------------------
+
+def _checked(times, volts, vdd):
+    times = np.asarray(times, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if times.ndim != 1 or times.shape != volts.shape or times.size < 2:
+        raise MeasurementError("times and volts must be equal 1-D records of two points or more")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(volts)):
+        raise MeasurementError("record holds a value that is not finite")
+    if np.any(np.diff(times) < 0):
+        raise MeasurementError("times must not decrease")
+    if not vdd > 0:
+        raise MeasurementError(f"supply {vdd} must be positive")
+    return times, volts
+
+
+def edges(times, volts, vdd, low=0.3, high=0.7):
+    """Rising and falling edge times, with hysteresis between 30% and 70% of vdd.
+
+    Returns (level at the first sample, rising times, falling times). An edge
+    is timed where the pin crosses vdd/2 on its way through the band.
+    """
+    times, volts = _checked(times, volts, vdd)
+    level = 1 if volts[0] > vdd / 2 else 0
+    start_level = level
+    rising, falling = [], []
+    last_middle = times[0]
+    for index in range(1, volts.size):
+        previous, value = volts[index - 1], volts[index]
+        if (previous - vdd / 2) * (value - vdd / 2) <= 0 and previous != value:
+            fraction = (vdd / 2 - previous) / (value - previous)
+            last_middle = times[index - 1] + fraction * (times[index] - times[index - 1])
+        if level == 0 and value > high * vdd:
+            rising.append(last_middle)
+            level = 1
+        elif level == 1 and value < low * vdd:
+            falling.append(last_middle)
+            level = 0
+    return start_level, np.array(rising), np.array(falling)
+
+
+def toggles(times, volts, vdd, start_s, stop_s):
+    """Edges of the pin inside a window; a pin high at the window's start counts as one."""
+    times, volts = _checked(times, volts, vdd)
+    if not (times[0] <= start_s < stop_s <= times[-1]):
+        raise MeasurementError(f"window {start_s}..{stop_s} s lies outside the record "
+                               f"{times[0]}..{times[-1]} s")
+    inside = (times >= start_s) & (times <= stop_s)
+    level, rising, falling = edges(times[inside], volts[inside], vdd)
+    return level + len(rising) + len(falling)
+
+
+def majority_high(times, volts, vdd, start_s, stop_s):
+    """True when the pin spends more than half of the window above vdd/2."""
+    times, volts = _checked(times, volts, vdd)
+    if not (times[0] <= start_s < stop_s <= times[-1]):
+        raise MeasurementError(f"window {start_s}..{stop_s} s lies outside the record")
+    grid = np.linspace(start_s, stop_s, 2001)
+    return bool(np.mean(np.interp(grid, times, volts) > vdd / 2) > 0.5)
+
+
+def decode(rising_s, bit_count, chip_s=CHIP_S):
+    """Bits from rising edges alone, aligned on the first rising edge.
+
+    The first rising edge marks the first chip of the frame, whose first bit
+    must be a 0. A bit is a 1 when a rising edge falls within half a chip of
+    its middle. Falling edges are not used, because the detector's decay
+    makes them late at large carriers.
+    """
+    rising_s = np.asarray(rising_s, dtype=float)
+    if rising_s.size == 0:
+        return None
+    frame_start = rising_s[0]
+    bits = []
+    for index in range(bit_count):
+        middle = frame_start + (2 * index + 1) * chip_s
+        bits.append(int(np.any(np.abs(rising_s - middle) < chip_s / 2)))
+    return bits
+
+
+def bit_errors(sent, received):
+    if received is None:
+        return len(sent)
+    if len(received) != len(sent):
+        raise MeasurementError(f"{len(received)} bits received for {len(sent)} sent")
+    return int(sum(a != b for a, b in zip(sent, received)))
+
+
+def width_errors(times, volts, vdd, chip_sequence, chip_s=CHIP_S):
+    """Each high pulse's width less its nominal, in the order sent.
+
+    Returns None when the pin shows a different count of high pulses than the
+    frame holds.
+    """
+    level, rising, falling = edges(times, volts, vdd)
+    if level:
+        return None
+    nominal = []
+    run = 0
+    for chip in chip_sequence + [0]:
+        if chip:
+            run += 1
+        elif run:
+            nominal.append(run * chip_s)
+            run = 0
+    if len(rising) != len(nominal) or len(falling) != len(nominal):
+        return None
+    widths = falling - rising
+    if np.any(widths <= 0):
+        return None
+    return widths - np.array(nominal)
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasurementError("no values to pick a worst from")
+    return float(values[np.argmax(np.abs(values))])

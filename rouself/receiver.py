@@ -1,0 +1,180 @@
+# ============================================================================
+# receiver.py  whole-receiver testbench driven from Python
+# ============================================================================
+
+import math
+import os
+import time
+
+import numpy as np
+
+from . import manchester
+from .ngspice import Session, SimulationError
+
+PATTERN_START_S = 0.5e-3
+PATTERN_RECORD_S = 10e-3
+STEP_S = 80e-9
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+
+DECK = """\
+* rouself whole-receiver testbench
+.include {header}
+.include {netlist}
+.include {root}/cells/rouself.spice
+.include {root}/benches/harness.spice
+
+.param emf_amp = 0
+.param steady  = 1
+.param t4 = 0 t3 = 0 t2 = 0 t1 = 0 t0 = 0
+
+* supply, reference and trim levels
+vsupply  vdd 0 {{vdd}}
+iref_src vdd iref 20n
+rref     vdd iref 1g
+vtrim4 trim4_src 0 {{t4 * vdd}}
+vtrim3 trim3_src 0 {{t3 * vdd}}
+vtrim2 trim2_src 0 {{t2 * vdd}}
+vtrim1 trim1_src 0 {{t1 * vdd}}
+vtrim0 trim0_src 0 {{t0 * vdd}}
+rtrim4 trim4_src trim4 1k
+rtrim3 trim3_src trim3 1k
+rtrim2 trim2_src trim2 1k
+rtrim1 trim1_src trim1 1k
+rtrim0 trim0_src trim0 1k
+
+* carrier: steady, or keyed by the frame's chips
+venv_steady  env_steady  0 pwl(0 0 1u 1)
+venv_pattern env_pattern 0 {pattern}
+bemf   emf_b 0 v = {{emf_amp}} * (v(env_steady) * {{steady}} + v(env_pattern) * (1 - {{steady}}))
++              * sin(2 * pi * 125e3 * time)
+vac    emf emf_b dc 0 ac 1
+xcoil  emf lf_in 0 coil
+
+* receiver and host load
+xmacro vdd 0 lf_in iref trim4 trim3 trim2 trim1 trim0 data rouself
+xload  data vdd 0 data_load
+.end
+"""
+
+
+class Receiver:
+    """One ngspice session holding the whole receiver, so one mismatch draw."""
+
+    def __init__(self, root, header, netlist, folder, pattern_bits, log_name="ngspice.log"):
+        self.folder = folder
+        self.pattern_bits = pattern_bits
+        self.chips = manchester.chips(pattern_bits)
+        points = manchester.envelope_points(self.chips, PATTERN_START_S)
+        deck = DECK.format(header=header, netlist=netlist, root=root,
+                           pattern=manchester.spice_pwl(points))
+        self.deck_path = os.path.join(folder, "receiver.sp")
+        with open(self.deck_path, "w") as target:
+            target.write(deck)
+        self.session = Session(os.path.join(folder, log_name))
+        self.session.load(self.deck_path)
+        self.temp = None
+        self.vdd = None
+        self.gain = None
+        self.simulated_s = 0.0
+        self.started = time.monotonic()
+
+    # ------------------------------------------------------------------------
+    # Conditions
+    # ------------------------------------------------------------------------
+
+    def _parameters(self, code, emf_amp, steady):
+        if not 0 <= code <= 31:
+            raise ValueError(f"trim code {code} is outside 0..31")
+        settings = {f"t{bit}": (code >> bit) & 1 for bit in range(5)}
+        settings.update(emf_amp=emf_amp, steady=steady, vdd=self.vdd)
+        for name, value in settings.items():
+            self.session.command(f"alterparam {name} = {value:.9g}")
+        self.session.command("reset")
+        self.session.command(f"option temp = {self.temp:g}")
+
+    def set_conditions(self, temp, vdd):
+        self.temp, self.vdd = float(temp), float(vdd)
+        self._parameters(0, 0.0, 1)
+        self.session.command("ac lin 1 125k 125k")
+        self.gain = self._gain_from_ac()
+        self.session.command("destroy all")
+
+    def _gain_from_ac(self):
+        self.session.command("let tank_gain = mag(v(lf_in))")
+        gain = float(self.session.vector("tank_gain")[0])
+        if not (gain > 0 and math.isfinite(gain)):
+            raise SimulationError(f"tank gain {gain} from the AC run is not usable")
+        return gain
+
+    # ------------------------------------------------------------------------
+    # Transients
+    # ------------------------------------------------------------------------
+
+    def _transient(self, code, carrier_mv, stop_s, steady, extra=()):
+        if self.gain is None:
+            raise SimulationError("set_conditions must come before a transient")
+        emf = carrier_mv * 1e-3 / self.gain
+        self._parameters(code, emf, steady)
+        self.session.command("save v(data) " + " ".join(extra))
+        self.session.command(f"tran {STEP_S:g} {stop_s:g} 0 {STEP_S:g}")
+        times = self.session.vector("time")
+        data = self.session.vector("v(data)")
+        traces = {name: self.session.vector(name) for name in extra}
+        if times[-1] < stop_s * 0.999:
+            raise SimulationError(f"transient stopped at {times[-1]} s of {stop_s} s")
+        self.session.command("destroy all")
+        self.simulated_s += stop_s
+        return times, data, traces
+
+    def read(self, code, carrier_mv, dwell_s, read_s):
+        times, data, _ = self._transient(code, carrier_mv, dwell_s, 1)
+        return manchester.majority_high(times, data, self.vdd, dwell_s - read_s, dwell_s)
+
+    def wakes(self, code, carrier_mv):
+        """Data high within 1 ms of a steady carrier and for the whole next 1 ms."""
+        times, data, _ = self._transient(code, carrier_mv, 2e-3, 1)
+        window = times >= 1e-3
+        return bool(np.all(data[window] > self.vdd / 2))
+
+    def pattern(self, code, carrier_mv, extra=()):
+        return self._transient(code, carrier_mv, PATTERN_RECORD_S, 0, extra)
+
+    def close(self):
+        self.session.close()
+
+    def cpu_s(self):
+        return time.monotonic() - self.started
+
+
+def threshold_search(receiver, code, start_mv=1.45, resolution_mv=0.01,
+                     low_limit_mv=0.1, high_limit_mv=10.0):
+    """Smallest steady carrier that wakes the receiver, by bracketing and bisection."""
+    trials = []
+
+    def wakes(carrier_mv):
+        result = receiver.wakes(code, carrier_mv)
+        trials.append((carrier_mv, result))
+        return result
+
+    if wakes(start_mv):
+        high = start_mv
+        low = high / 1.5
+        while wakes(low):
+            high, low = low, low / 1.5
+            if low < low_limit_mv:
+                return None, trials
+    else:
+        low = start_mv
+        high = low * 1.5
+        while not wakes(high):
+            low, high = high, high * 1.5
+            if high > high_limit_mv:
+                return None, trials
+    while high - low > resolution_mv:
+        middle = (low + high) / 2
+        if wakes(middle):
+            high = middle
+        else:
+            low = middle
+    return high, trials

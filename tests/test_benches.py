@@ -1,0 +1,77 @@
+# ============================================================================
+# test_benches.py  threshold search and start-up measurements
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from rouself import __main__ as benches
+from rouself.receiver import threshold_search
+
+
+class FakeReceiver:
+    def __init__(self, threshold_mv):
+        self.threshold_mv = threshold_mv
+
+    def wakes(self, code, carrier_mv):
+        return carrier_mv >= self.threshold_mv
+
+
+@pytest.mark.parametrize("threshold_mv", [0.37, 1.234, 1.45, 1.92, 6.3])
+def test_threshold_search_lands_within_resolution(threshold_mv):
+    found, trials = threshold_search(FakeReceiver(threshold_mv), code=15)
+    assert threshold_mv <= found <= threshold_mv + 0.01
+    assert len(trials) < 20
+
+
+def test_threshold_search_gives_up_outside_its_range():
+    assert threshold_search(FakeReceiver(50.0), code=15)[0] is None
+    assert threshold_search(FakeReceiver(0.0), code=15)[0] is None
+
+
+def test_settle_time_takes_the_latest_trace_in_either_order():
+    times = np.linspace(0, 10e-3, 1001)
+    early = np.where(times < 2e-3, 1.0, 0.0)
+    late = np.where(times < 7e-3, 1.0, 0.0)
+    targets = {"a": 0.0, "b": 0.0}
+    tolerances = {"a": 0.1, "b": 0.1}
+    forward = benches.settle_time(times, {"a": early, "b": late}, targets, tolerances, 10e-3)
+    backward = benches.settle_time(times, {"a": late, "b": early}, targets, tolerances, 10e-3)
+    assert forward == pytest.approx(6.99e-3, abs=2e-5)
+    assert backward == forward
+
+
+def test_settle_time_stops_at_its_window():
+    times = np.linspace(0, 10e-3, 1001)
+    trace = np.where(times > 8e-3, 1.0, 0.0)
+    assert benches.settle_time(times, {"a": trace}, {"a": 0.0}, {"a": 0.1}, 5e-3) == 0.0
+
+
+def test_posts_fail_on_missing_or_garbled_records(tmp_path):
+    with pytest.raises(SystemExit):
+        benches.function_post(str(tmp_path / "absent.dat"))
+    garbled = tmp_path / "function.dat"
+    garbled.write_text("0 0\n1 1\n")
+    with pytest.raises(SystemExit):
+        benches.function_post(str(garbled))
+    with pytest.raises(SystemExit):
+        benches.startup_post(str(tmp_path))
+
+
+def test_function_post_decodes_a_clean_record(tmp_path, capsys):
+    from rouself import manchester
+    from tests.test_manchester import record
+    bits = manchester.load_pattern("tests/cases/pattern.txt")
+    times, volts = record(manchester.chips(bits))
+    table = np.column_stack([times, volts, times, np.full_like(times, 1.8)])
+    path = tmp_path / "function.dat"
+    np.savetxt(path, table)
+    benches.function_post(str(path))
+    assert "bit_errors = 0" in capsys.readouterr().out
+
+
+def test_committed_pattern_envelope_matches_its_case(capsys):
+    benches.pattern_spice()
+    generated = capsys.readouterr().out
+    with open("benches/pattern.spice") as committed:
+        assert committed.read() == generated

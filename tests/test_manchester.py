@@ -1,0 +1,188 @@
+# ============================================================================
+# test_manchester.py  frame, edge and decoder measurements
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from rouself import manchester
+from rouself.manchester import CHIP_S, MeasurementError
+
+VDD = 1.8
+
+
+def record(chip_sequence, rise_delay_s=30e-6, fall_delay_s=60e-6, start_s=0.5e-3,
+           stop_s=10e-3, step_s=1e-6):
+    """Data pin for a frame, with fixed rising and falling delays."""
+    times = np.arange(0.0, stop_s, step_s)
+    volts = np.zeros_like(times)
+    level, rise = 0, None
+    for index, chip in enumerate(chip_sequence + [0]):
+        edge = start_s + index * CHIP_S
+        if chip and not level:
+            rise = edge + rise_delay_s
+        if not chip and level:
+            volts[(times >= rise) & (times < edge + fall_delay_s)] = VDD
+        level = chip
+    return times, volts
+
+
+# ----------------------------------------------------------------------------
+# Frames
+# ----------------------------------------------------------------------------
+
+def test_chips_follow_ieee_convention():
+    assert manchester.chips([1, 0]) == [0, 1, 1, 0]
+
+
+def test_chips_refuse_a_bad_bit():
+    with pytest.raises(MeasurementError):
+        manchester.chips([1, 2])
+
+
+def test_pattern_case_holds_single_and_double_chips():
+    bits = manchester.load_pattern("tests/cases/pattern.txt")
+    sequence = "".join(map(str, manchester.chips(bits)))
+    assert len(bits) == 16 and bits[0] == 0
+    assert "0110" in sequence and "1001" in sequence and "010" in sequence and "101" in sequence
+
+
+def test_garbled_and_missing_pattern_fail(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0101x\n")
+    with pytest.raises(MeasurementError):
+        manchester.load_pattern(garbled)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("# nothing\n")
+    with pytest.raises(MeasurementError):
+        manchester.load_pattern(empty)
+    with pytest.raises(FileNotFoundError):
+        manchester.load_pattern(tmp_path / "absent.txt")
+
+
+def test_envelope_edges_sit_on_chip_boundaries():
+    points = manchester.envelope_points([1, 1, 0, 1], start_s=1e-3, edge_s=1e-6)
+    assert points[1:] == [(1e-3, 0.0), (1e-3 + 1e-6, 1.0),
+                          (1.5e-3, 1.0), (1.5e-3 + 1e-6, 0.0),
+                          (1.75e-3, 0.0), (1.75e-3 + 1e-6, 1.0),
+                          (2e-3, 1.0), (2e-3 + 1e-6, 0.0)]
+
+
+# ----------------------------------------------------------------------------
+# Edges and toggles
+# ----------------------------------------------------------------------------
+
+def test_edges_are_timed_at_half_supply():
+    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    volts = np.array([0.0, 0.0, VDD, VDD, 0.0])
+    level, rising, falling = manchester.edges(times, volts, VDD)
+    assert level == 0
+    assert rising == pytest.approx([1.5])
+    assert falling == pytest.approx([3.5])
+
+
+def test_edges_keep_rising_and_falling_apart():
+    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    volts = np.array([VDD, VDD, 0.0, 0.0, VDD])
+    level, rising, falling = manchester.edges(times, volts, VDD)
+    assert level == 1
+    assert rising == pytest.approx([3.5])
+    assert falling == pytest.approx([1.5])
+
+
+def test_edges_ignore_a_glitch_inside_the_band():
+    times = np.arange(6.0)
+    volts = np.array([0.0, 0.0, 1.1, 0.2, 0.0, 0.0])
+    assert len(manchester.edges(times, volts, VDD)[1]) == 0
+
+
+def test_toggles_count_a_pin_high_from_the_start():
+    times = np.linspace(0, 1e-3, 101)
+    assert manchester.toggles(times, np.full_like(times, VDD), VDD, 0.0, 1e-3) == 1
+    assert manchester.toggles(times, np.zeros_like(times), VDD, 0.0, 1e-3) == 0
+
+
+def test_toggles_count_each_edge():
+    times, volts = record([1, 0, 1, 1, 0])
+    assert manchester.toggles(times, volts, VDD, 0.0, times[-1]) == 4
+
+
+def test_garbled_records_fail():
+    times = np.linspace(0, 1e-3, 11)
+    volts = np.zeros_like(times)
+    volts[3] = np.nan
+    with pytest.raises(MeasurementError):
+        manchester.toggles(times, volts, VDD, 0.0, 1e-3)
+    with pytest.raises(MeasurementError):
+        manchester.toggles(times, np.zeros(5), VDD, 0.0, 1e-3)
+    with pytest.raises(MeasurementError):
+        manchester.toggles(times, np.zeros_like(times), VDD, 0.0, 2e-3)
+    with pytest.raises(MeasurementError):
+        manchester.edges(times[::-1], volts, VDD)
+
+
+def test_majority_reads_the_window_only():
+    times = np.linspace(0, 1e-3, 1001)
+    late_high = np.where(times > 0.92e-3, VDD, 0.0)
+    early_high = np.where(times > 0.92e-3, 0.0, VDD)
+    assert manchester.majority_high(times, late_high, VDD, 0.8e-3, 1e-3) is False
+    assert manchester.majority_high(times, early_high, VDD, 0.8e-3, 1e-3) is True
+    assert manchester.majority_high(times, late_high, VDD, 0.9e-3, 1e-3) is True
+    with pytest.raises(MeasurementError):
+        manchester.majority_high(times, late_high, VDD, 0.9e-3, 1.1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Decoder
+# ----------------------------------------------------------------------------
+
+def test_decoder_reads_the_frame_with_late_falling_edges():
+    bits = manchester.load_pattern("tests/cases/pattern.txt")
+    times, volts = record(manchester.chips(bits), rise_delay_s=20e-6, fall_delay_s=160e-6)
+    level, rising, _ = manchester.edges(times, volts, VDD)
+    assert level == 0
+    assert manchester.decode(rising, len(bits)) == bits
+    assert manchester.bit_errors(bits, manchester.decode(rising, len(bits))) == 0
+
+
+def test_decoder_counts_a_lost_pulse():
+    bits = [0, 1, 0, 1, 1, 0]
+    times, volts = record(manchester.chips(bits))
+    level, rising, _ = manchester.edges(times, volts, VDD)
+    received = manchester.decode(np.delete(rising, 2), len(bits))
+    assert manchester.bit_errors(bits, received) == 1
+
+
+def test_decoder_with_no_edge_loses_every_bit():
+    assert manchester.decode([], 4) is None
+    assert manchester.bit_errors([0, 1, 1, 0], None) == 4
+
+
+def test_bit_errors_refuse_a_short_frame():
+    with pytest.raises(MeasurementError):
+        manchester.bit_errors([0, 1, 1], [0, 1])
+
+
+def test_width_errors_have_their_sign():
+    chip_sequence = [1, 0, 0, 1, 1, 0]
+    times, volts = record(chip_sequence, rise_delay_s=20e-6, fall_delay_s=70e-6)
+    errors = manchester.width_errors(times, volts, VDD, chip_sequence)
+    assert errors == pytest.approx([50e-6, 50e-6], abs=2e-6)
+    times, volts = record(chip_sequence, rise_delay_s=70e-6, fall_delay_s=20e-6)
+    errors = manchester.width_errors(times, volts, VDD, chip_sequence)
+    assert errors == pytest.approx([-50e-6, -50e-6], abs=2e-6)
+
+
+def test_width_errors_refuse_a_merged_pulse():
+    chip_sequence = [1, 0, 1, 0]
+    times, volts = record(chip_sequence, fall_delay_s=300e-6)
+    assert manchester.width_errors(times, volts, VDD, chip_sequence) is None
+
+
+def test_worst_keeps_sign_in_either_order():
+    assert manchester.worst([1.0, -3.0, 2.0]) == -3.0
+    assert manchester.worst([-3.0, 2.0, 1.0]) == -3.0
+    assert manchester.worst([3.0, -1.0]) == 3.0
+    assert manchester.worst([-1.0, 3.0]) == 3.0
+    with pytest.raises(MeasurementError):
+        manchester.worst([])
