@@ -8,8 +8,8 @@
 * The tuning capacitor is 225 pF less the macro's input capacitance, taken
 * from the amp_ac run at tt_1v80_27c (cin_pf), so the tank resonates at
 * 125 kHz with the macro attached.
+.param c_macro = 2.86p
 .subckt coil emf lf_in vss
-.param c_macro = 3.4p
 rloss emf   tap   282.8
 lcoil tap   lf_in 7.2m
 ctune lf_in vss   {225p - c_macro}

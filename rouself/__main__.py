@@ -23,11 +23,12 @@ def _environment():
     return {name: os.environ[name] for name in names}
 
 
-def _open_receiver():
+def _open_receiver(comparator_offset_mv=0.0):
     environment = _environment()
     root = os.getcwd()
     receiver = Receiver(root, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                        environment["SIGNOFF_DIR"], manchester.load_pattern(PATTERN))
+                        environment["SIGNOFF_DIR"], manchester.load_pattern(PATTERN),
+                        comparator_offset_mv=comparator_offset_mv)
     return receiver, float(environment["SIGNOFF_TEMP"]), float(environment["SIGNOFF_VDD"])
 
 
@@ -54,8 +55,8 @@ def _report_time(receiver):
 # Threshold bench
 # ----------------------------------------------------------------------------
 
-def threshold():
-    receiver, temp, vdd = _open_receiver()
+def threshold(comparator_offset_mv=0.0):
+    receiver, temp, vdd = _open_receiver(comparator_offset_mv)
     code = _trimmed(receiver)
     if code is None:
         return 0
@@ -216,7 +217,8 @@ def startup_post(folder):
                   "the figure below is a lower bound")
         count = manchester.toggles(times, data, vdd, times[0], times[-1])
         _, _, hold_falling = manchester.edges(times, hold, vdd)
-        released = times >= (hold_falling[0] if hold_falling.size else times[-1])
+        release = hold_falling[0] if hold_falling.size else times[-1]
+        released = (times >= release) & (times <= CODE_CHANGE_S)
         peak = float(np.max(det_main[released] - det_rep[released])) if np.any(released) else 0.0
         print(f"settle_{ramp}_ms = {settle * 1e3:.2f}")
         print(f"toggles_{ramp} = {count}")
@@ -235,7 +237,8 @@ def startup_post(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rouself")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("threshold")
+    threshold_parser = commands.add_parser("threshold")
+    threshold_parser.add_argument("--comparator-offset-mv", type=float, default=0.0)
     chain_parser = commands.add_parser("chain")
     chain_parser.add_argument("--plot")
     post_parser = commands.add_parser("function-post")
@@ -245,7 +248,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "threshold":
-            return threshold()
+            return threshold(arguments.comparator_offset_mv)
         if arguments.command == "chain":
             return chain(arguments.plot or os.environ.get("ROUSELF_PLOT"))
         if arguments.command == "function-post":

@@ -21,7 +21,7 @@ DECK = """\
 * rouself whole-receiver testbench
 .include {header}
 .include {netlist}
-.include {root}/cells/rouself.spice
+.include {top}
 .include {root}/benches/harness.spice
 
 .param emf_amp = 0
@@ -58,15 +58,39 @@ xload  data vdd 0 data_load
 """
 
 
+def _offset_top(path, folder, offset_mv):
+    """A copy of the macro with an input offset in series with the comparator's inp.
+
+    The source stands for a threshold shift of the comparator's input device
+    and exists only in this testbench copy.
+    """
+    with open(path) as source:
+        text = source.read()
+    original = "xcomparator vdd vss det_main det_rep"
+    if text.count(original) != 1:
+        raise SimulationError(f"{path}: comparator instance not found for the offset run")
+    text = text.replace(original, "xcomparator vdd vss det_main_offset det_rep")
+    text = text.replace(".ends rouself",
+                        f"voffset det_main_offset det_main {offset_mv * 1e-3:.6g}\n.ends rouself")
+    copy = os.path.join(folder, "rouself_offset.spice")
+    with open(copy, "w") as target:
+        target.write(text)
+    return copy
+
+
 class Receiver:
     """One ngspice session holding the whole receiver, so one mismatch draw."""
 
-    def __init__(self, root, header, netlist, folder, pattern_bits, log_name="ngspice.log"):
+    def __init__(self, root, header, netlist, folder, pattern_bits, log_name="ngspice.log",
+                 comparator_offset_mv=0.0):
         self.folder = folder
         self.pattern_bits = pattern_bits
         self.chips = manchester.chips(pattern_bits)
         points = manchester.envelope_points(self.chips, PATTERN_START_S)
-        deck = DECK.format(header=header, netlist=netlist, root=root,
+        top = os.path.join(root, "cells", "rouself.spice")
+        if comparator_offset_mv:
+            top = _offset_top(top, folder, comparator_offset_mv)
+        deck = DECK.format(header=header, netlist=netlist, root=root, top=top,
                            pattern=manchester.spice_pwl(points))
         self.deck_path = os.path.join(folder, "receiver.sp")
         with open(self.deck_path, "w") as target:

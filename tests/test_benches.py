@@ -75,3 +75,20 @@ def test_committed_pattern_envelope_matches_its_case(capsys):
     generated = capsys.readouterr().out
     with open("benches/pattern.spice") as committed:
         assert committed.read() == generated
+
+
+def test_offset_copy_moves_only_the_comparator_input(tmp_path):
+    from rouself.receiver import _offset_top
+    text = open(_offset_top("cells/rouself.spice", str(tmp_path), -3.0)).read()
+    assert "xcomparator vdd vss det_main_offset det_rep" in text
+    assert "voffset det_main_offset det_main -0.003\n.ends rouself" in text
+    assert text.count("det_main_offset") == 2
+
+
+def test_offset_copy_refuses_a_macro_without_the_comparator(tmp_path):
+    from rouself.ngspice import SimulationError
+    from rouself.receiver import _offset_top
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt rouself a b\n.ends rouself\n")
+    with pytest.raises(SimulationError):
+        _offset_top(str(other), str(tmp_path), 3.0)

@@ -1,0 +1,149 @@
+.. ===========================================================================
+.. design_notes.rst  design failures met, with cause and fix
+.. ===========================================================================
+
+=====================
+rouself design notes
+=====================
+
+Each entry is a failure that a bench showed during design, with its cause and
+the fix that the design now carries. The bench and corner that showed it are
+named.
+
+1 Envelope detector and trim DAC
+================================
+
+1.1 Hold capacitor had no model
+  The ``det_dac`` bench stopped with "could not find a valid modelname" for the
+  hold capacitor's PMOS at l = 28 um. The continuous model set that sign-off
+  loads ends at l = 20.2 um. The capacitor is now w = 70, l = 20.
+
+1.2 Sink mirror ratio off by 10%
+  The main sink carried 8.96 nA instead of 10 nA at tt_1v80_27c, because the
+  current per micron of width moves by about 10% between 10 um and 20 um wide
+  devices. The diode is now two copies of the sink, and the wide DAC branches
+  are drawn 1 to 2.4% short of binary to cancel the same effect.
+
+1.3 Stacked DAC units lost current at major carries
+  Series-stacked unit devices gave 0.87 of the ideal current per stack level,
+  a 0.25 LSB step error at the major carries. The DAC now steps its reference
+  down to 1 nA through a 1:1 PMOS mirror and scales branch widths instead.
+
+1.4 Averaging window gave a false gate shift
+  A 2 ms ``det_rect`` run showed a gate shift growing with amplitude
+  (-0.5 mV at 20 mV). The averaging window held 12.5 carrier periods, so part
+  of a period was counted. Every window now holds whole periods.
+
+1.5 Detected rise short of the plan
+  With the follower's bulk at vss the rise at 20 mV peak at the input was
+  1.45 mV against the planned 1.9 mV. The follower's bulk now sits on its
+  source (an isolated p-well, which the layout must provide), which gives
+  1.66 mV. The rest of the shortfall is the 0.86 coupling ratio of 2 pF into
+  the follower's gate capacitance, and the trim centre is set on the measured
+  rise.
+
+1.6 Well diode broke the operating point
+  The kit's p-well to deep n-well diode carries no current in this model set
+  and made the operating point fail. The well junction is carried as a 35 fF
+  capacitor to vdd per follower.
+
+1.7 Gate resistors are silent in .noise
+  ``res_xhigh_po`` makes no noise in ngspice's .noise (0.17 uV against 44 uV
+  for an ideal 11.4 MOhm on 2 pF). Each detector gate really carries about
+  42 uV rms, about 60 uV between det_main and det_rep. This is not a fault of
+  the circuit, but every noise figure of the detector must add it by hand.
+
+2 Amplifier
+===========
+
+2.1 Long narrow devices had no model at ss
+  The continuous model set stops at l = 20 um, and w = 0.42, l = 20 failed at
+  ss_1v62_0c with "Pclm not positive". Every long device is now a stack of
+  l = 17 units, and no device of w = 0.42, l = 20 is left in the amplifier.
+
+2.2 Top-source mirror gave a quarter of its current
+  A w = 1 diode feeding a w = 50 top source gave 272 nA instead of 1 uA,
+  because narrow PMOS carry far more current per micron. The top source is
+  now 50 units identical to the diode.
+
+2.3 Single-device PMOS gate bias was noisy
+  One fast NMOS holding the PMOS input gate near 0 V added 14 uV rms at the
+  input (``amp_noise``, tt_1v80_27c). A weak series pair with a power-up clamp
+  now holds the gate, for 5.3 uV.
+
+2.4 Pseudo-resistor gate coupled from its middle node rectified
+  Coupling the Rf gate from the middle node through a capacitor stored
+  common-mode charge during a carrier burst and returned it through X
+  afterwards, a 7 to 10 mV shift of amp_out in ``amp_burst``. The gate now takes
+  half of the output swing from its own capacitive divider, with its DC from a
+  replica that tracks the PMOS threshold. That gives 0.3 mV at tt_1v80_27c but
+  3.6 mV at ss_1v62_0c and 4.6 mV at ff_1v98_70c, so the row stays open (see
+  the pending list). A diagnostic run with the gate held exactly 0.512 V below
+  the middle node gave 0.52 mV, so the fix needs a gate that tracks the middle
+  node at DC as well as at 125 kHz.
+
+2.5 Supply rejection of the top source
+  The top source alone let the amplifier current move 2.02% from 1.62 to
+  1.98 V (``amp_dc``). Each unit now carries a self-cascode, for 1.8%.
+
+2.6 Loop could not be opened around the cell
+  ``amp_stb`` first opened the loop between two inner subcircuits, so the bench
+  did not hold the amp cell and the phase-margin row was not credited. The
+  OTA drain (out) and the feedback network's plate (fb) are now separate ports
+  of the cell, joined in the macro, and Tian's probe sits between them.
+
+2.7 Detector low-pass loaded amp_out
+  The replica's 3.9 MOhm low-pass resistor loaded amp_out 2.7 times harder
+  than the OTA's own output resistance, which held the closed-loop bandwidth
+  near 450 kHz and the gain at 125 kHz at 21.44 dB (tt_1v80_27c) and 21.01 dB
+  (ff_1v98_70c). The low-pass is now 19.5 MOhm with 2.7 pF, for the same 3 kHz
+  corner, and the gain is 21.99 dB and 21.73 dB (``amp_ac``).
+
+3 Bias and comparator
+=====================
+
+3.1 Timer released at 0.7 ms
+  A single w = 1, l = 20 PMOS meant to give 1 nA gave 8.3 nA, because its
+  reference device sat at only 0.2 V and narrow devices run strong
+  (``bias_start``). The timer current now comes from a series stack of 14
+  narrow PMOS.
+
+3.2 Timer trip stage latched low
+  The regenerative pull-down beat the pull-up and stayed latched with the
+  timer node at 0 V, which could have released hold at power-up. A starved
+  pull-up that the second stage cuts off once tripped removes the latch.
+
+3.3 Timer capacitor and trip level followed the supply
+  An NMOS capacitor is nearly absent below threshold, and a trip referred to
+  vdd followed the supply. The capacitor is a PMOS in accumulation (well at
+  vss) and the trip is two NMOS gate-source drops.
+
+3.4 Slow release edge drew 6.4 uA
+  The first node fell over about 300 us while the next inverter conducted. A
+  feedback PMOS now charges the timer node once it trips, so the edge takes
+  under 1 us and the extra current lasts about 3 us.
+
+3.5 Hold driver leaked 20 nA at ff_1v98_70c
+  A minimum-length hold driver leaked 20 nA with its gate off (``bias_dc``).
+  It and the comparator's output NOR now use l = 0.5.
+
+3.6 Timer release at 70 C
+  An exact 1:20 copy of the PMOS diode released 25% sooner at 70 C than at
+  0 C. The narrow stack's current falls with temperature as the trip voltage
+  does, so the stack stays.
+
+3.7 PMOS source lines mismatched by 5%
+  The ibp lines' sigma was 1.03 nA on 21 nA with 2/8 top devices. 4/16 devices
+  bring it to 2.6%.
+
+3.8 Comparator trip offset and delay
+  The trip offset was 0.27 mV with a 3 um second-stage NMOS, too weak at the
+  load's gate voltage, so it is now 10 um. The fall delay was 29.9 us because
+  a 45 dB first stage swung 0.3 V on 1.2 nA, and gain-limiting diodes bring it
+  to 9.8 us (``cmp_tran``).
+
+3.9 Comparator sweep at ss
+  A +-20 mV sweep failed to converge at ss_1v62_0c, and at ss with 70 C an
+  nfet of w = 0.42, l = 20 gave no operating point. The sweep is +-5 mV and
+  those diodes are w = 1.
+

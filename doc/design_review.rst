@@ -1,0 +1,139 @@
+.. ===========================================================================
+.. design_review.rst  review findings and the runs that cover them
+.. ===========================================================================
+
+=============================
+rouself design review record
+=============================
+
+1 Findings
+==========
+
+The plan was read against the specification before any circuit was drawn.
+Each finding below was worked by hand or with a small numerical model. The table gives the failing case, its severity, the fix
+that the design carries, and the run or test that covers it with its result at
+the typical corner. Results name the run that made them (schematic, ngspice 45,
+``signoff sim`` at ``tt_1v80_27c`` unless stated).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 26 33
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R1
+     - A gate-biased PMOS from the follower gate to vmid moves the gate's DC
+       by -UT ln I0(A/UT) under the carrier, so det_main falls and data sits
+       high with no carrier.
+     - high
+     - Odd-symmetric bias elements on every AC-coupled node.
+     - ``det_rect``: gate shift at 20 mV and 52 mV, rows
+       detector_gate_shift_20mv and detector_gate_shift_52mv. RESULT_R1
+   * - R2
+     - A one-sided Rf drops amp_out's DC by about 23 mV under a 4 mV carrier
+       and stretches data pulses after every off edge.
+     - high
+     - Odd-symmetric PMOS pseudo-resistor Rf.
+     - ``amp_burst`` (row amp_burst_shift), and the ``chain`` bench's worst
+       pulse-width error at 4, 10 and 20 mV. RESULT_R2
+   * - R3
+     - The 50:1 mirror carries the reference branch's noise into the
+       amplifier, 69 to 94 uV rms at lf_in.
+     - high
+     - RC low-pass in the top source's gate line and a top source with a
+       large overdrive.
+     - ``amp_noise`` with the bias cell as transistors, row
+       amp_noise_bias_share. RESULT_R3
+   * - R4
+     - The PMOS source node's decoupling and the input overlap put the gain
+       at 125 kHz near 21.1 dB, under 21.0 dB hot.
+     - high
+     - Ci of 32 units, 600 kHz load, at least 40 pF of decoupling, overlap
+       counted in Cf.
+     - ``amp_ac`` at every corner, printing ps_ratio. RESULT_R4
+   * - R5
+     - At ss, 1.62 V and 0 C a shared-gate inverter leaves the top source
+       17 to 80 mV, so the amplifier current follows the supply.
+     - high
+     - PMOS gate AC-coupled from X and DC-biased on its own.
+     - ``amp_dc`` (rows amp_headroom and amp_supply_rejection). RESULT_R5
+   * - R6
+     - With 2.5 mV of offset sigma a code held from 27 C leaves the window
+       at 0 or 70 C.
+     - high
+     - Device areas for 1 mV of offset sigma, 2 pF coupling, 0.32 mV step.
+     - Row threshold_mismatch, and a run with a 3-sigma offset on one
+       comparator input. RESULT_R6
+   * - R7
+     - amp_out's start-up step reaches the main gate 53 us before the
+       replica's, so data toggles at power-up.
+     - high
+     - Matched clamps on both detector gates, released with the data buffer
+       by a 10 to 20 ms timer.
+     - ``startup`` with 10 us and 10 ms ramps (rows startup_quiet and
+       startup_settle), ``bias_start`` (rows release_fast_ramp and
+       release_slow_ramp). RESULT_R7
+   * - R8
+     - Code 00000 asserted data with no carrier.
+     - medium
+     - Reversed DAC: 00000 is the least sensitive code.
+     - ``startup`` holds 00000 through the ramp and for 60 ms, then code 15;
+       ``det_dac`` prints the offset at codes 0, 15 and 31. RESULT_R8
+   * - R9
+     - A pin stuck high from the start read as quiet.
+     - medium
+     - A pin high at the start of its window counts as a toggle.
+     - ``tests/test_manchester.py::test_toggles_count_a_pin_high_from_the_start``:
+       passes.
+   * - R10
+     - The trim procedure could pass a part whose data is stuck.
+     - medium
+     - Quiet check after the search, and rejection at either end of the
+       range.
+     - ``tests/test_trim.py``, stuck-high and stuck-low probes: both
+       rejected.
+   * - R11
+     - A 1 ms trial could pass while a steady carrier is later lost.
+     - medium
+     - R1 and R2, and a trial that needs data high over its whole second
+       millisecond.
+     - ``det_rect`` (det_main less det_rep at 1 ms and 20 ms) and the
+       threshold bench's definition. RESULT_R11
+
+2 Cases of the second review
+============================
+
+A second reading of the plan against the specification raised two cases.
+Both held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 25 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - S1
+     - At 10 mV det_main falls back through the trip level some 156 us after
+       the carrier stops, so a decoder that samples chip middles reads the
+       next low chip as high.
+     - high
+     - The decoder uses rising edges only: a bit is a 1 when a rising edge
+       lies within half a chip of its middle. Falling edges are not used.
+     - ``tests/test_manchester.py::test_decoder_reads_the_frame_with_late_falling_edges``
+       (falling edges 160 us late: passes), and the ``chain`` bench at 10 and
+       20 mV (rows chain_bit_errors_10mv and chain_bit_errors_20mv).
+       RESULT_S1
+   * - S2
+     - A part too sensitive at code 0 ended the search at 0 and was accepted
+       with code 1, because code 0 itself was never tried.
+     - high
+     - When every bit was cleared, code 0 is tried with the 1.45 mV carrier
+       and the part is rejected if data is high.
+     - ``tests/test_trim.py::test_part_too_sensitive_at_code_zero_is_rejected``:
+       passes.
