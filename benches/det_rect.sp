@@ -85,12 +85,13 @@ foreach amplitude 5 20 52 in20
   meas tran diff_early avg difference from=0.992m to=1m
   meas tran diff_late avg difference from=19.992m to=20m
   let gate_amp_{$amplitude}_mv = (gate_max - gate_min)/2*1e3
-  let gate_shift_{$amplitude}_mv = (gate_avg - gate_start)*1e3
+  let gate_move_{$amplitude}_mv = (gate_avg - gate_start)*1e3
+  let gate_shift_{$amplitude}_mv = abs(gate_move_{$amplitude}_mv)
   let det_shift_{$amplitude}_mv = (main_avg - main_start)*1e3
   let det_diff_1ms_{$amplitude}_mv = diff_early*1e3
   let det_diff_20ms_{$amplitude}_mv = diff_late*1e3
-  let det_drift_{$amplitude}_mv = (diff_late - diff_early)*1e3
-  print gate_amp_{$amplitude}_mv gate_shift_{$amplitude}_mv det_shift_{$amplitude}_mv det_diff_1ms_{$amplitude}_mv det_diff_20ms_{$amplitude}_mv det_drift_{$amplitude}_mv
+  let det_drift_{$amplitude}_mv = abs(diff_late - diff_early)*1e3
+  print gate_amp_{$amplitude}_mv gate_move_{$amplitude}_mv gate_shift_{$amplitude}_mv det_shift_{$amplitude}_mv det_diff_1ms_{$amplitude}_mv det_diff_20ms_{$amplitude}_mv det_drift_{$amplitude}_mv
 end
 
 meas tran vmid_ripple pp v(x20.vmid) from=19m to=20m

@@ -89,21 +89,25 @@ XMV4  vss     vmid vss   vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9  as=2.9  p
 * The narrow stack runs in strong inversion, so its current falls with
 * temperature much as the trip voltage does, which keeps the release time
 * flat from 0 to 70 C. An exact 1:20 copy of XMP0 released 25 % sooner at
-* 70 C than at 0 C.
-XMS0  tmr     vpg  nq1   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 14 x 20 um, about 1 nA
-XMS1  nq1     vpg  nq2   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS2  nq2     vpg  nq3   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS3  nq3     vpg  nq4   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS4  nq4     vpg  nq5   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS5  nq5     vpg  nq6   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS6  nq6     vpg  nq7   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS7  nq7     vpg  nq8   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS8  nq8     vpg  nq9   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS9  nq9     vpg  nq10  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS10 nq10    vpg  nq11  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS11 nq11    vpg  nq12  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS12 nq12    vpg  nq13  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS13 nq13    vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 70 C than at 0 C. Each unit is 16.5 um long because w = 0.42, l = 20 has no
+* valid model at ss.
+XMSS0  tmr     vpg  nq1   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 17 x 16.5 um, about 1 nA
+XMSS1  nq1     vpg  nq2   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSS2  nq2     vpg  nq3   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSS3  nq3     vpg  nq4   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSS4  nq4     vpg  nq5   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSS5  nq5     vpg  nq6   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSS6  nq6     vpg  nq7   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSS7  nq7     vpg  nq8   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSS8  nq8     vpg  nq9   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSS9  nq9     vpg  nq10  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSS10 nq10    vpg  nq11  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSS11 nq11    vpg  nq12  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSS12 nq12    vpg  nq13  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSS13 nq13    vpg  nq14  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSS14 nq14    vpg  nq15  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSS15 nq15    vpg  nq16  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSS16 nq16    vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * capacitor
 * PMOS with its well at vss, so it stays in accumulation and linear from 0 V.
@@ -121,7 +125,8 @@ XMS18 vss     tmr  vss   vss sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8  as=5.8  p
 * x1 high during a fast ramp, before the reference has arrived.
 XMS19 x1      tmr  ndrop vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ first drop
 XMS20 ndrop   ndrop vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second drop
-XMS21 nstarve vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve, about 10 nA
+XMS21 nstarve vpg  ns21  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve, two in series, about 10 nA
+XMS21B ns21   vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS22 x1      x2   nstarve vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cut once tripped
 XCS1  vdd     x1   sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF
 XMS23 tmr     x1   vdd   vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration

@@ -147,3 +147,12 @@ named.
   nfet of w = 0.42, l = 20 gave no operating point. The sweep is +-5 mV and
   those diodes are w = 1.
 
+3.10 Timer stack had no model at ss
+  The first whole sign-off run stopped every ``threshold`` run at ss_1v62_0c
+  with "Pclm = -0.00102 is not positive": pfet_01v8 of w = 0.42, l = 20 has no
+  valid model at ss at any temperature, and the block benches had not reached
+  that size there. The timer's charge stack is now 17 units of l = 16.5 um
+  (the same 280 um in all) and the starved pull-up two units of l = 10 um. A
+  scan of every device size in cells/ at each corner and at 0, 27 and 70 C
+  now finds no size without a model.
+

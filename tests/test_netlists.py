@@ -36,3 +36,35 @@ def test_script_prints_every_group():
     output = subprocess.run([sys.executable, "scripts/amp_units.py"], capture_output=True,
                             text=True, check=True).stdout
     assert output.count("\n") == sum(len(lines) for lines in amp_units.GROUPS.values())
+
+
+# ----------------------------------------------------------------------------
+# Results table
+# ----------------------------------------------------------------------------
+
+import results_table  # noqa: E402
+
+
+def test_results_worst_is_the_value_nearest_a_limit_in_either_order():
+    row = {"min": 21.0, "max": 24.5}
+    assert results_table.worst(row, [22.0, 21.2, 24.0]) == 21.2
+    assert results_table.worst(row, [24.0, 22.0, 21.2]) == 21.2
+    assert results_table.worst({"max": 5.0}, [2.3, 4.1]) == 4.1
+    assert results_table.worst({"max": 5.0}, [4.1, 2.3]) == 4.1
+    assert results_table.worst({"min": 55.0}, [104.0, 99.0]) == 99.0
+
+
+def test_results_refuse_an_unknown_corner():
+    with pytest.raises(ValueError):
+        results_table.corner_of("sf_1v80_27c")
+    assert results_table.corner_of("tt_1v80_27c_temp_0_sample_3") == "tt_1v80_27c"
+
+
+def test_results_table_reads_a_values_file(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "power,tt_1v80_27c,2.34,uW,schematic\n"
+                      "power,tt_1v80_27c,2.50,uW,schematic\n")
+    text = results_table.table([{"name": "power", "max": 5.0, "unit": "uW",
+                                 "corners": ["tt_1v80_27c"]}], str(values), "a run")
+    assert "| power | at most 5 | uW | 2.5 | - | - | schematic |" in text

@@ -21,7 +21,14 @@ the trimmed threshold of 1.0 to 2.0 mV peak is present. A mirror tree fed by a
 
 ## 1 Results
 
-RESULTS_TABLE
+The table below holds every row of the sign-off configuration: the locked
+rows of the specification first, then the project's own rows for the design
+review. All figures are from ngspice on the schematic (first-cut transistors
+with estimated wire loads); nothing is drawn or extracted yet. Rows that are
+not met stand in signoff/pending with their reasons.
+
+<!-- results:begin -->
+<!-- results:end -->
 
 ## 2 Commands
 
