@@ -156,3 +156,16 @@ named.
   scan of every device size in cells/ at each corner and at 0, 27 and 70 C
   now finds no size without a model.
 
+4 Testbenches
+=============
+
+4.1 Command benches ran several threads each
+  The first whole sign-off run put eight threshold runs side by side, and each
+  simulated a millisecond in about 80 s, four times slower than alone, so CI
+  would have passed its time limit. The in-process ngspice session had not
+  been given ``num_threads=1``. The session now sets it before loading the
+  deck, the commands run unbuffered so that a stopped run leaves its log, and
+  the command benches take 160 ns steps (50 points a carrier period). At
+  tt_1v80_27c the threshold was 1.322 mV with 160 ns and 1.314 mV with 80 ns,
+  with the same code (16), in 229 s against 408 s.
+

@@ -13,7 +13,9 @@ from .ngspice import Session, SimulationError
 
 PATTERN_START_S = 0.5e-3
 PATTERN_RECORD_S = 10e-3
-STEP_S = 80e-9
+# 50 points a carrier period. At tt_1v80_27c the threshold was 1.322 mV with
+# 160 ns steps and 1.314 mV with 80 ns, and the run took 229 s against 408 s.
+STEP_S = 160e-9
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 
@@ -96,6 +98,7 @@ class Receiver:
         with open(self.deck_path, "w") as target:
             target.write(deck)
         self.session = Session(os.path.join(folder, log_name))
+        self.session.command("set num_threads=1")
         self.session.load(self.deck_path)
         self.temp = None
         self.vdd = None
