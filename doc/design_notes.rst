@@ -76,10 +76,12 @@ named.
   common-mode charge during a carrier burst and returned it through X
   afterwards, a 7 to 10 mV shift of amp_out in ``amp_burst``. The gate now takes
   half of the output swing from its own capacitive divider, with its DC from a
-  replica that tracks the PMOS threshold. That gives 0.3 mV at tt_1v80_27c but
-  3.6 mV at ss_1v62_0c and 4.6 mV at ff_1v98_70c, so the row stays open (see
-  the pending list). A diagnostic run with the gate held exactly 0.512 V below
-  the middle node gave 0.52 mV, so the fix needs a gate that tracks the middle
+  replica that tracks the PMOS threshold. In the block runs that gave 0.3 mV
+  at tt_1v80_27c but 3.6 mV at ss_1v62_0c and 4.6 mV at ff_1v98_70c. With the
+  lighter detector low-pass (2.7) the CI run of commit 32383c3 gave 0.54,
+  4.29 and 6.43 mV, so the row stays open (see the pending list). A
+  diagnostic run with the gate held exactly 0.512 V below the middle node
+  gave 0.52 mV, so the fix needs a gate that tracks the middle
   node at DC as well as at 125 kHz.
 
 2.5 Supply rejection of the top source

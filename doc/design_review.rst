@@ -31,14 +31,14 @@ the typical corner. Results name the run that made them (schematic, ngspice 45,
      - high
      - Odd-symmetric bias elements on every AC-coupled node.
      - ``det_rect``: gate shift at 20 mV and 52 mV, rows
-       detector_gate_shift_20mv and detector_gate_shift_52mv. RESULT_R1
+       detector_gate_shift_20mv and detector_gate_shift_52mv. Gate shift 0.006 mV at 20 mV and 0.040 mV at 52 mV at tt_1v80_27c: met.
    * - R2
      - A one-sided Rf drops amp_out's DC by about 23 mV under a 4 mV carrier
        and stretches data pulses after every off edge.
      - high
      - Odd-symmetric PMOS pseudo-resistor Rf.
      - ``amp_burst`` (row amp_burst_shift), and the ``chain`` bench's worst
-       pulse-width error at 4, 10 and 20 mV. RESULT_R2
+       pulse-width error at 4, 10 and 20 mV. ``amp_burst`` 0.54 mV at tt_1v80_27c: met; 4.29 mV at ss_1v62_0c and 6.43 mV at ff_1v98_70c in the CI run of commit 32383c3: not met, pending. Worst pulse-width error 86 us at 4 mV and 191 us at 10 mV at tt_1v80_27c: not met, pending. The frame still decodes without error at 4 and 10 mV.
    * - R3
      - The 50:1 mirror carries the reference branch's noise into the
        amplifier, 69 to 94 uV rms at lf_in.
@@ -46,27 +46,27 @@ the typical corner. Results name the run that made them (schematic, ngspice 45,
      - RC low-pass in the top source's gate line and a top source with a
        large overdrive.
      - ``amp_noise`` with the bias cell as transistors, row
-       amp_noise_bias_share. RESULT_R3
+       amp_noise_bias_share. Bias tree 2.5 uV of 27.7 uV in all at tt_1v80_27c: met.
    * - R4
      - The PMOS source node's decoupling and the input overlap put the gain
        at 125 kHz near 21.1 dB, under 21.0 dB hot.
      - high
      - Ci of 32 units, 600 kHz load, at least 40 pF of decoupling, overlap
        counted in Cf.
-     - ``amp_ac`` at every corner, printing ps_ratio. RESULT_R4
+     - ``amp_ac`` at every corner, printing ps_ratio. Gain 21.99 dB at tt_1v80_27c and 21.73 dB at ff_1v98_70c; ps_ratio 0.006. Met on the schematic; the extracted figure comes with the layout.
    * - R5
      - At ss, 1.62 V and 0 C a shared-gate inverter leaves the top source
        17 to 80 mV, so the amplifier current follows the supply.
      - high
      - PMOS gate AC-coupled from X and DC-biased on its own.
-     - ``amp_dc`` (rows amp_headroom and amp_supply_rejection). RESULT_R5
+     - ``amp_dc`` (rows amp_headroom and amp_supply_rejection). Headroom 552 mV at 1.62 V and a current spread of 1.81% at tt_1v80_27c: met.
    * - R6
      - With 2.5 mV of offset sigma a code held from 27 C leaves the window
        at 0 or 70 C.
      - high
      - Device areas for 1 mV of offset sigma, 2 pF coupling, 0.32 mV step.
      - Row threshold_mismatch, and a run with a 3-sigma offset on one
-       comparator input. RESULT_R6
+       comparator input. In the CI run of commit 32383c3, ten mismatch samples trimmed at 27 C gave 1.239 to 1.609 mV at 0 and 70 C; with +3 mV on the comparator input the code was 7 and the threshold 1.125 and 1.569 mV, with -3 mV the code was 25 and the threshold 1.216 and 1.529 mV: met. The 100-sample sweep outside CI is not run yet and stands in the pending list.
    * - R7
      - amp_out's start-up step reaches the main gate 53 us before the
        replica's, so data toggles at power-up.
@@ -75,13 +75,13 @@ the typical corner. Results name the run that made them (schematic, ngspice 45,
        by a 10 to 20 ms timer.
      - ``startup`` with 10 us and 10 ms ramps (rows startup_quiet and
        startup_settle), ``bias_start`` (rows release_fast_ramp and
-       release_slow_ramp). RESULT_R7
+       release_slow_ramp). No toggle, settled in 22.6 ms, hold released at 15.5 ms and 12.4 ms at tt_1v80_27c: met.
    * - R8
      - Code 00000 asserted data with no carrier.
      - medium
      - Reversed DAC: 00000 is the least sensitive code.
      - ``startup`` holds 00000 through the ramp and for 60 ms, then code 15;
-       ``det_dac`` prints the offset at codes 0, 15 and 31. RESULT_R8
+       ``det_dac`` prints the offset at codes 0, 15 and 31. Data stays low through both ramps at code 00000 and after the change to code 15 at tt_1v80_27c; det_rep sits 6.63, 1.54 and -3.29 mV from det_main at codes 0, 15 and 31: met.
    * - R9
      - A pin stuck high from the start read as quiet.
      - medium
@@ -101,7 +101,7 @@ the typical corner. Results name the run that made them (schematic, ngspice 45,
      - R1 and R2, and a trial that needs data high over its whole second
        millisecond.
      - ``det_rect`` (det_main less det_rep at 1 ms and 20 ms) and the
-       threshold bench's definition. RESULT_R11
+       threshold bench's definition. det_main less det_rep moves 0.004 mV between 1 ms and 20 ms at 20 mV at tt_1v80_27c (row detector_drift): met.
 
 2 Cases of the second review
 ============================
@@ -128,7 +128,7 @@ Both held for the plan as written.
      - ``tests/test_manchester.py::test_decoder_reads_the_frame_with_late_falling_edges``
        (falling edges 160 us late: passes), and the ``chain`` bench at 10 and
        20 mV (rows chain_bit_errors_10mv and chain_bit_errors_20mv).
-       RESULT_S1
+       At tt_1v80_27c the frame decodes without error at 4 and 10 mV; at 20 mV the high chips merge and 4 bits are wrong, a listed miss. 10 mV is the largest carrier stated as supported.
    * - S2
      - A part too sensitive at code 0 ended the search at 0 and was accepted
        with code 1, because code 0 itself was never tried.

@@ -58,6 +58,9 @@ def test_results_refuse_an_unknown_corner():
     with pytest.raises(ValueError):
         results_table.corner_of("sf_1v80_27c")
     assert results_table.corner_of("tt_1v80_27c_temp_0_sample_3") == "tt_1v80_27c"
+    assert results_table.corner_of("ss_1v62_0c temp=70 vdd=1.8") == "ss_1v62_0c"
+    with pytest.raises(ValueError):
+        results_table.corner_of("")
 
 
 def test_results_table_reads_a_values_file(tmp_path):

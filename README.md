@@ -24,8 +24,19 @@ the trimmed threshold of 1.0 to 2.0 mV peak is present. A mirror tree fed by a
 The table below holds every row of the sign-off configuration: the locked
 rows of the specification first, then the project's own rows for the design
 review. All figures are from ngspice on the schematic (first-cut transistors
-with estimated wire loads); nothing is drawn or extracted yet. Rows that are
-not met stand in signoff/pending with their reasons.
+with estimated wire loads); nothing is drawn or extracted yet, and the error
+and noise model is not built. Rows that are not met stand in signoff/pending
+with their reasons and best figures.
+
+The test frame decodes without error at 4 mV and 10 mV peak at every corner.
+At 20 mV the detector's slow decay merges high chips and 4 bits are wrong, so
+10 mV peak is the largest carrier stated as supported in this release.
+
+![4 mV frame at tt_1v80_27c](doc/chain.png)
+
+The plot was written by `make chain` at tt_1v80_27c on the schematic, from
+the same cells as the CI run named below: the carrier at lf_in, the two
+detector outputs, and the data pin, which reads 0100110100111011.
 
 <!-- results:begin -->
 <!-- results:end -->
@@ -40,6 +51,22 @@ not met stand in signoff/pending with their reasons.
 `make sim BENCH=amp_ac CORNER=ss_1v62_0c` runs one bench at one corner while
 designing. CI runs `.ci/run`, which installs the Python packages in a virtual
 environment and then runs `make test`.
+
+A whole CI run took 22 minutes on 8 cores (the run named in section 1). The
+longest single runs of that run are listed below, from the run folders' file
+times.
+
+| Bench | Runs | Longest run |
+|---|---|---|
+| chain | 3 | 423 s |
+| det_rect | 3 | 387 s |
+| threshold | 23 | 258 s |
+| threshold_offset_high, threshold_offset_low | 2 each | 245 s |
+| function | 1 | 169 s |
+| cmp_dc | 3 | 79 s |
+| amp_burst | 3 | 65 s |
+| startup | 3 | 42 s |
+| every other bench | 3 or fewer | 13 s or less |
 
 ## 3 Tools
 
