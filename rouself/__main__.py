@@ -47,7 +47,7 @@ def _trimmed(receiver):
 
 
 def _report_time(receiver):
-    print(f"time: {receiver.cpu_s():.0f} s of wall clock for "
+    print(f"time: {receiver.wall_s():.0f} s of wall clock for "
           f"{receiver.simulated_s * 1e3:.1f} ms simulated")
 
 

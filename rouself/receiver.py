@@ -170,7 +170,7 @@ class Receiver:
     def close(self):
         self.session.close()
 
-    def cpu_s(self):
+    def wall_s(self):
         return time.monotonic() - self.started
 
 
