@@ -35,7 +35,7 @@ At 20 mV the detector's slow decay merges high chips and 4 bits are wrong, so
 ![4 mV frame at tt_1v80_27c](doc/chain.png)
 
 The plot was written by `make chain` at tt_1v80_27c on the schematic, from
-the same cells as the CI run named above: the carrier at lf_in, the two
+the same cells as the CI run named below: the carrier at lf_in, the two
 detector outputs, and the data pin, which reads 0100110100111011.
 
 <!-- results:begin -->
