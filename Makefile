@@ -5,8 +5,9 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt_1v80_27c
+JOBS    ?= 4
 
-.PHONY: test unit signoff chain sim pattern
+.PHONY: test unit signoff chain sim pattern crossings
 
 # ----------------------------------------------------------------------------
 # What CI runs
@@ -43,3 +44,15 @@ sim:
 # The testbench envelope of the test frame is generated from its case file
 pattern:
 	$(PYTHON) -m rouself pattern-spice > benches/pattern.spice
+
+# ----------------------------------------------------------------------------
+# Crossings, outside CI
+# ----------------------------------------------------------------------------
+# signoff run exits non-zero while a crossing misses a row; the record is
+# written either way and keeps the failures.
+crossings:
+	$(PYTHON) scripts/crossings_config.py
+	-signoff run -j $(JOBS) crossings/crossings.toml
+	$(PYTHON) scripts/results_table.py build/signoff/crossings/spec/values.csv \
+		"make crossings on $$(git rev-parse --short HEAD)" --config crossings/crossings.toml \
+		--output doc/crossings.md "Block benches at the crossings"

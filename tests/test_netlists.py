@@ -71,3 +71,29 @@ def test_results_table_reads_a_values_file(tmp_path):
     text = results_table.table([{"name": "power", "max": 5.0, "unit": "uW",
                                  "corners": ["tt_1v80_27c"]}], str(values), "a run")
     assert "| power | at most 5 | uW | 2.5 | - | - | schematic |" in text
+
+
+def test_results_tell_crossing_corners_that_share_a_prefix():
+    corners = ("ss_1v62_0c", "ss_1v62_0c_rclow", "ff_1v62_70c_rchigh")
+    assert results_table.corner_of("ss_1v62_0c_rclow_sample_2", corners) == "ss_1v62_0c_rclow"
+    assert results_table.corner_of("ss_1v62_0c temp=70", corners) == "ss_1v62_0c"
+    with pytest.raises(ValueError):
+        results_table.corner_of("ff_1v62_70c_rclow", corners)
+
+
+# ----------------------------------------------------------------------------
+# Crossings configuration
+# ----------------------------------------------------------------------------
+
+import crossings_config  # noqa: E402
+
+
+def test_committed_crossings_configuration_matches_its_generator():
+    with open(crossings_config.OUTPUT) as committed:
+        assert committed.read() == crossings_config.render()
+
+
+def test_crossings_take_every_unnarrowed_row_of_their_benches():
+    names = {spec["name"] for spec in crossings_config.rows(crossings_config.load(crossings_config.CONFIG))}
+    assert {"amp_gain", "amp_burst_shift", "threshold", "comparator_ripple"} <= names
+    assert not names & {"power", "threshold_mismatch", "chain_bit_errors", "function_typical"}
