@@ -53,6 +53,5 @@ pattern:
 crossings:
 	$(PYTHON) scripts/crossings_config.py
 	-signoff run -j $(JOBS) crossings/crossings.toml
-	$(PYTHON) scripts/results_table.py build/signoff/crossings/spec/values.csv \
-		"make crossings on $$(git rev-parse --short HEAD)" --config crossings/crossings.toml \
-		--output doc/crossings.md "Block benches at the crossings"
+	$(PYTHON) scripts/crossings_record.py build/signoff/crossings \
+		"make crossings on commit $$(git rev-parse --short HEAD)"

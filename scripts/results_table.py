@@ -95,16 +95,9 @@ def main():
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--config", nargs="+",
                         default=["signoff/rouself.limits.toml", "signoff/rouself.toml"])
-    parser.add_argument("--output", help="write a whole file with this title line instead",
-                        nargs=2, metavar=("PATH", "TITLE"))
     arguments = parser.parse_args()
     rows, corners = load_rows(arguments.config)
     text = table(rows, arguments.values, arguments.run, corners)
-    if arguments.output:
-        path, title = arguments.output
-        with open(path, "w") as target:
-            target.write(f"# {title}\n\n{text}\n")
-        return
     with open(arguments.readme) as source:
         readme = source.read()
     if readme.count(BEGIN) != 1 or readme.count(END) != 1:

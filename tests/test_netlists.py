@@ -97,3 +97,13 @@ def test_crossings_take_every_unnarrowed_row_of_their_benches():
     names = {spec["name"] for spec in crossings_config.rows(crossings_config.load(crossings_config.CONFIG))}
     assert {"amp_gain", "amp_burst_shift", "threshold", "comparator_ripple"} <= names
     assert not names & {"power", "threshold_mismatch", "chain_bit_errors", "function_typical"}
+
+
+import crossings_record  # noqa: E402
+
+
+def test_crossings_record_reads_every_printed_figure(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: amp\ngain_db = 21.5\nnote = text\n")
+    (tmp_path / "post.log").write_text("settle_ms = 1.25e+01\n")
+    assert crossings_record.figures(tmp_path) == {"gain_db": 21.5, "settle_ms": 12.5}
+    assert crossings_record.figures(tmp_path / "missing") == {}
