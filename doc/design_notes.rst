@@ -53,6 +53,33 @@ named.
   42 uV rms, about 60 uV between det_main and det_rep. This is not a fault of
   the circuit, but every noise figure of the detector must add it by hand.
 
+1.8 Ripple behind a 1 pF hold made the data pin chatter
+  A 1 pF hold leaves 3 to 5 mV of carrier ripple on det_main, and the
+  comparator's own pole passed about 7 mV peak-to-peak to its first stage, so
+  data chattered at every edge (2 bit errors at 4 and 10 mV, ``chain`` at
+  tt_1v80_27c). An identical RC on each comparator input filters the ripple;
+  at 1.4 MOhm the pin still chattered at tt, and 2.9 MOhm with 1.2 pF stopped
+  it.
+
+1.9 Narrow hold capacitor had no model at ff
+  A 7 um wide PMOS capacitor stopped at ff_1v98_70c with "Pclm is not
+  positive". A scan of the model bins at every corner gave w = 8, l = 17.5 for
+  the 1.2 pF hold and the filter capacitors.
+
+1.10 Small replica hold kicked by the trim switches
+  With a 1.2 pF replica hold the trim switches' charge sharing moved det_rep
+  56 mV when the code changed, and data toggled in the ``startup`` bench at
+  ss_1v62_0c. A larger hold on both branches is needed, since the branches
+  must match.
+
+1.11 Small hold cut the detection gain
+  With a 1.2 pF main hold threshold_offset_low fell from 1.20 mV to 0.59 mV
+  at 70 C (``threshold_offset_low``, tt_1v80_27c). At 10 nA the follower's gm
+  is about 0.3 uS, near the 0.9 uS admittance of 1.2 pF at 125 kHz, so
+  det_main partly follows the carrier and the detected rise at threshold
+  shrinks, and the trim's drift with temperature becomes a larger share of
+  it. A 2.4 pF hold widened the 4 mV pulses at ff_1v98_70c to 79.6 us.
+
 2 Amplifier
 ===========
 
@@ -100,6 +127,38 @@ named.
   near 450 kHz and the gain at 125 kHz at 21.44 dB (tt_1v80_27c) and 21.01 dB
   (ff_1v98_70c). The low-pass is now 19.5 MOhm with 2.7 pF, for the same 3 kHz
   corner, and the gain is 21.99 dB and 21.73 dB (``amp_ac``).
+
+2.8 NMOS level shift did not track the pair
+  The first gate referred to the middle node used an NMOS follower as its
+  level shift. Its drop follows the NMOS threshold, not the PMOS pair's, so
+  Rf Cf came out at 1.77, 0.45 and 0.07 ms at ss_1v62_0c, tt_1v80_27c and
+  ff_1v98_70c (``amp_dc``). The level shift is now a chain of PMOS devices
+  of the pair's own unit.
+
+2.9 Gate swing from the pair's own capacitance
+  With no divider of its own, the gate took its carrier swing from the pair's
+  overlap and the burst moved amp_out 5.8 mV at tt_1v80_27c (``amp_burst``). A
+  capacitive T network on the gate gave 4.5 mV, and an isolation device
+  between the level-shift chain and the gate, which keeps the chain's
+  capacitance off it, gave 1.64 mV.
+
+2.10 Gate sink in triode at ss
+  A pair and chain at l = 0.5 um tracked well (Rf Cf 0.51 to 0.57 ms) but left
+  80 mV across the gate sink at ss_1v62_0c, under the 100 mV of the row
+  amp_rf_sink_headroom. Units of l = 0.25 um need less source-gate voltage
+  and leave 188 to 398 mV.
+
+2.11 Chain of another size than the pair
+  Chain devices of w = 2, l = 0.5 beside pair units of w = 8, l = 0.25 spread
+  Rf Cf to 1.61, 0.31 and 0.016 ms (ss, tt, ff), because the two sizes' drops
+  move apart over the corners. The chain is now built of pair units.
+
+2.12 Isolation device off at ff
+  An isolation NMOS gated by nbias was nearly off at ff_1v98_70c, and about
+  1 pA of leakage pulled the gate 80 mV low. That version held the gate
+  through the burst (0.19 mV at tt_1v80_27c) but the gate then recovered so
+  slowly after hold that startup_settle reached 60 ms at ss_1v62_0c. The
+  isolation device is now gated by the middle node.
 
 3 Bias and comparator
 =====================
@@ -171,3 +230,37 @@ named.
   tt_1v80_27c the threshold was 1.322 mV with 160 ns and 1.314 mV with 80 ns,
   with the same code (16), in 229 s against 408 s.
 
+5 Layout
+========
+
+5.1 Latch-up spacing on long stacks
+  Magic's DRC flagged the long series stacks, whose diffusion lay more than
+  15 um from a tap. Each long strip now has a tap rail beside it. The rail
+  then broke the 0.38 um psdm spacing to the body tap, which an implant
+  filler between them closes.
+
+5.2 Two n-wells too close
+  The filter capacitor's n-well and the top-source column's were closer than
+  the well spacing rule. One n-well now covers the whole PMOS row.
+
+5.3 Via pad below minimum area
+  A via-stack pad on met3 was under the layer's minimum area. The met3 and
+  met4 pads are now 0.5 um wide.
+
+5.4 Decoupling strip with a floating gate
+  LVS found one decoupling strip whose gate was not on ps, because the ps
+  line stopped one strip short. The line now runs the array's full length.
+
+5.5 Gain at ff lost to the drawn Rf network
+  With the Rf network drawn beside the array the extracted gain at
+  ff_1v98_70c was 21.39 dB against 21.80 dB on the schematic. Removing the
+  parasitics one group at a time showed no single group above 0.02 dB, and
+  rerouting fb gained 0.01 dB. The redrawn, shorter Rf network reached
+  21.78 dB.
+
+5.6 T-network units in the array centre
+  The four T-network units with x on top were first placed in the centre of
+  the Ci array, where the capacitance of rfm and rfg to vss, ps and in moved
+  amp_out 1.49 mV under the burst at tt_1v80_27c (extracted, ``amp_burst``).
+  They now sit beside the Rf pair, which gave 0.73 mV, at 0.15 dB of gain at
+  ff_1v98_70c.
