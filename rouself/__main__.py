@@ -77,13 +77,64 @@ def threshold(comparator_offset_mv=0.0):
 # ----------------------------------------------------------------------------
 
 CHAIN_CARRIERS_MV = (4.0, 0.4, 10.0, 20.0)
+SHORT_CARRIERS_MV = (50.0, 100.0)
+OVERLOAD_FRAME_MV = 4.0
+DIAGNOSTIC_TRACES = ("v(xmacro.amp_out)", "v(xmacro.det_main)", "v(xmacro.det_rep)")
 
 
 def _label(carrier_mv):
     return f"{carrier_mv:g}".replace(".", "v") + "mv"
 
 
+def _frame_figures(label, times, data, vdd, bits, chip_sequence, start_s=None):
+    received = manchester.frame_bits(times, data, vdd, len(bits), start_s)
+    print(f"decoded_{label}: {''.join(map(str, received)) if received else 'nothing'}")
+    print(f"bit_errors_{label} = {manchester.bit_errors(bits, received)}")
+    if start_s is not None:
+        return
+    errors = manchester.width_errors(times, data, vdd, chip_sequence)
+    if errors is None:
+        print(f"width_{label}: pulse count differs from the frame")
+    else:
+        print(f"width_error_{label}_us = {manchester.worst(errors) * 1e6:.1f}")
+
+
+RECOVERY_BAND_V = {"amp_out": 2e-3, "det_main - det_rep": 0.5e-3}
+
+
+def _diagnostics(label, times, traces, instants, recovery=None):
+    """amp_out and det_main less det_rep, each averaged over the carrier period before an instant."""
+    amp_out = traces["v(xmacro.amp_out)"]
+    difference = traces["v(xmacro.det_main)"] - traces["v(xmacro.det_rep)"]
+    rest = manchester.period_mean(times, amp_out, instants["rest"])
+    for name, instant in instants.items():
+        shift = (manchester.period_mean(times, amp_out, instant) - rest) * 1e3
+        detector = manchester.period_mean(times, difference, instant) * 1e3
+        print(f"{label} at {instant * 1e3:.2f} ms ({name}): amp_out {shift:+.1f} mV from rest, "
+              f"det_main - det_rep {detector:+.2f} mV")
+    print(f"{label}: det_main - det_rep peaks at {np.max(difference) * 1e3:.1f} mV")
+    if recovery is None:
+        return
+
+    # recovery between the burst and the frame
+    start_s, stop_s = recovery
+    window = times <= stop_s
+    signals = {"amp_out": amp_out, "det_main - det_rep": difference}
+    for name, trace in signals.items():
+        level = manchester.period_mean(times, trace, instants["rest"])
+        band = RECOVERY_BAND_V[name]
+        delay = manchester.recovery_time(times[window], trace[window], level, band, start_s)
+        if delay is None:
+            print(f"{label}: {name} not back within {band * 1e3:g} mV of rest in the "
+                  f"{(stop_s - start_s) * 1e6:.0f} us before the frame")
+        else:
+            print(f"{label}: {name} back within {band * 1e3:g} mV of rest "
+                  f"{delay * 1e6:.0f} us after the burst")
+
+
 def chain(plot_path=None):
+    from .receiver import (BURST_LEVEL, BURST_S, BURST_START_S, OVERLOAD_FRAME_START_S,
+                           PATTERN_START_S, SHORT_BITS)
     receiver, temp, vdd = _open_receiver()
     code = _trimmed(receiver)
     if code is None:
@@ -95,20 +146,30 @@ def chain(plot_path=None):
     for carrier_mv in CHAIN_CARRIERS_MV:
         times, data, extra = receiver.pattern(code, carrier_mv, traces)
         records[carrier_mv] = (times, data, extra)
-        label = _label(carrier_mv)
         if carrier_mv < 1.0:
             count = manchester.toggles(times, data, vdd, times[0], times[-1])
             print(f"toggles_{_quiet_label(carrier_mv)} = {count}")
             continue
-        level, rising, falling = manchester.edges(times, data, vdd)
-        received = manchester.decode(rising, len(bits)) if not level else None
-        print(f"decoded_{label}: {''.join(map(str, received)) if received else 'nothing'}")
-        print(f"bit_errors_{label} = {manchester.bit_errors(bits, received)}")
-        errors = manchester.width_errors(times, data, vdd, receiver.chips)
-        if errors is None:
-            print(f"width_{label}: pulse count differs from the frame")
-        else:
-            print(f"width_error_{label}_us = {manchester.worst(errors) * 1e6:.1f}")
+        _frame_figures(_label(carrier_mv), times, data, vdd, bits, receiver.chips)
+
+    short_bits = bits[:SHORT_BITS]
+    for carrier_mv in SHORT_CARRIERS_MV:
+        times, data, extra = receiver.short_pattern(code, carrier_mv, DIAGNOSTIC_TRACES)
+        label = _label(carrier_mv)
+        _frame_figures(label, times, data, vdd, short_bits, manchester.chips(short_bits))
+        first_gap_end = PATTERN_START_S + 3 * manchester.CHIP_S
+        _diagnostics(label, times, extra, {"rest": PATTERN_START_S, "end of first gap": first_gap_end})
+
+    times, data, extra = receiver.overload(code, OVERLOAD_FRAME_MV, DIAGNOSTIC_TRACES)
+    burst_end = BURST_START_S + BURST_S
+    print(f"overload: {OVERLOAD_FRAME_MV * BURST_LEVEL:g} mV for {BURST_S * 1e3:g} ms, then "
+          f"the first {SHORT_BITS} bits at {OVERLOAD_FRAME_MV:g} mV from "
+          f"{OVERLOAD_FRAME_START_S * 1e3:g} ms")
+    _frame_figures("overload", times, data, vdd, short_bits, None,
+                   start_s=OVERLOAD_FRAME_START_S - manchester.CHIP_S / 2)
+    _diagnostics("overload", times, extra, {"rest": BURST_START_S, "burst end": burst_end,
+                                            "frame start": OVERLOAD_FRAME_START_S},
+                 recovery=(burst_end, OVERLOAD_FRAME_START_S))
     _report_time(receiver)
     if plot_path:
         _plot_chain(plot_path, records, vdd)

@@ -53,6 +53,18 @@ def envelope_points(chip_sequence, start_s, chip_s=CHIP_S, edge_s=1e-6):
     return points
 
 
+def overload_points(chip_sequence, burst_start_s, burst_s, burst_level, frame_start_s,
+                    edge_s=1e-6):
+    """A steady burst at burst_level, then the frame's envelope at level 1."""
+    burst_end = burst_start_s + burst_s
+    points = [(0.0, 0.0), (burst_start_s, 0.0), (burst_start_s + edge_s, float(burst_level)),
+              (burst_end, float(burst_level)), (burst_end + edge_s, 0.0)]
+    frame = envelope_points(chip_sequence, frame_start_s, edge_s=edge_s)[1:]
+    if frame and frame[0][0] <= burst_end + edge_s:
+        raise MeasurementError(f"frame at {frame_start_s} s starts inside the burst")
+    return points + frame
+
+
 def spice_pwl(points):
     body = " ".join(f"{time:.9g} {value:g}" for time, value in points)
     return f"pwl({body})"
@@ -138,6 +150,55 @@ def decode(rising_s, bit_count, chip_s=CHIP_S):
         middle = frame_start + (2 * index + 1) * chip_s
         bits.append(int(np.any(np.abs(rising_s - middle) < chip_s / 2)))
     return bits
+
+
+def frame_bits(times, volts, vdd, bit_count, start_s=None):
+    """Bits decoded from the pin from start_s on, or None when it is high there."""
+    times, volts = _checked(times, volts, vdd)
+    if start_s is not None:
+        if not times[0] <= start_s < times[-1]:
+            raise MeasurementError(f"frame start {start_s} s lies outside the record "
+                                   f"{times[0]}..{times[-1]} s")
+        inside = times >= start_s
+        times, volts = times[inside], volts[inside]
+    level, rising, _ = edges(times, volts, vdd)
+    return None if level else decode(rising, bit_count)
+
+
+def period_mean(times, volts, instant_s, period_s=1 / CARRIER_HZ):
+    """Mean of a trace over the carrier period that ends at instant_s."""
+    times = np.asarray(times, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if times.shape != volts.shape or not times[0] <= instant_s - period_s < instant_s <= times[-1]:
+        raise MeasurementError(f"period before {instant_s} s lies outside the record")
+    grid = np.linspace(instant_s - period_s, instant_s, 201)
+    values = np.interp(grid, times, volts)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("record holds a value that is not finite")
+    return float(np.mean(values))
+
+
+def recovery_time(times, volts, rest, tolerance, start_s, period_s=1 / CARRIER_HZ):
+    """Delay after start_s from which the carrier-period mean stays within tolerance of rest.
+
+    Returns None when the mean is still outside the band at the end of the record.
+    """
+    times, volts = _checked(times, volts, 1.0)
+    if not tolerance > 0:
+        raise MeasurementError(f"tolerance {tolerance} must be positive")
+    if not times[0] <= start_s - period_s < start_s < times[-1]:
+        raise MeasurementError(f"start {start_s} s lies outside the record")
+    points = 50
+    grid = np.arange(start_s - period_s, times[-1], period_s / points)
+    values = np.interp(grid, times, volts)
+    means = np.convolve(values, np.ones(points) / points, mode="valid")
+    ends = grid[points - 1:]
+    outside = np.nonzero(np.abs(means - rest) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == means.size - 1:
+        return None
+    return max(0.0, float(ends[outside[-1] + 1] - start_s))
 
 
 def bit_errors(sent, received):

@@ -13,6 +13,18 @@ from .ngspice import Session, SimulationError
 
 PATTERN_START_S = 0.5e-3
 PATTERN_RECORD_S = 10e-3
+
+# Frames at large carriers carry the first eight bits only, to save run time.
+SHORT_BITS = 8
+SHORT_RECORD_S = 5e-3
+
+# Overload: a 2 ms burst at 25 times the frame's carrier, then the short frame
+# 1 ms after the burst ends.
+BURST_START_S = 0.5e-3
+BURST_S = 2e-3
+BURST_LEVEL = 25.0
+OVERLOAD_FRAME_START_S = BURST_START_S + BURST_S + 1e-3
+OVERLOAD_RECORD_S = OVERLOAD_FRAME_START_S + SHORT_BITS * 2 * 250e-6 + 0.5e-3
 # 50 points a carrier period. At tt_1v80_27c the threshold was 1.322 mV with
 # 160 ns steps and 1.314 mV with 80 ns, and the run took 229 s against 408 s.
 STEP_S = 160e-9
@@ -27,7 +39,7 @@ DECK = """\
 .include {root}/benches/harness.spice
 
 .param emf_amp = 0
-.param steady  = 1
+{selectors}
 .param t4 = 0 t3 = 0 t2 = 0 t1 = 0 t0 = 0
 
 * supply, reference and trim levels
@@ -45,11 +57,9 @@ rtrim2 trim2_src trim2 1k
 rtrim1 trim1_src trim1 1k
 rtrim0 trim0_src trim0 1k
 
-* carrier: steady, or keyed by the frame's chips
-venv_steady  env_steady  0 pwl(0 0 1u 1)
-venv_pattern env_pattern 0 {pattern}
-bemf   emf_b 0 v = {{emf_amp}} * (v(env_steady) * {{steady}} + v(env_pattern) * (1 - {{steady}}))
-+              * sin(2 * pi * 125e3 * time)
+* carrier: steady, or keyed by one of the frames
+{sources}
+bemf   emf_b 0 v = {{emf_amp}} * ({envelope}) * sin(2 * pi * 125e3 * time)
 vac    emf emf_b dc 0 ac 1
 xcoil  emf lf_in 0 coil
 
@@ -80,6 +90,18 @@ def _offset_top(path, folder, offset_mv):
     return copy
 
 
+def _envelopes(pattern_bits):
+    chips = manchester.chips(pattern_bits)
+    short = manchester.chips(pattern_bits[:SHORT_BITS])
+    return {
+        "steady": [(0.0, 0.0), (1e-6, 1.0)],
+        "pattern": manchester.envelope_points(chips, PATTERN_START_S),
+        "short": manchester.envelope_points(short, PATTERN_START_S),
+        "overload": manchester.overload_points(short, BURST_START_S, BURST_S, BURST_LEVEL,
+                                               OVERLOAD_FRAME_START_S),
+    }
+
+
 class Receiver:
     """One ngspice session holding the whole receiver, so one mismatch draw."""
 
@@ -88,12 +110,17 @@ class Receiver:
         self.folder = folder
         self.pattern_bits = pattern_bits
         self.chips = manchester.chips(pattern_bits)
-        points = manchester.envelope_points(self.chips, PATTERN_START_S)
+        self.envelopes = _envelopes(pattern_bits)
         top = os.path.join(root, "cells", "rouself.spice")
         if comparator_offset_mv:
             top = _offset_top(top, folder, comparator_offset_mv)
-        deck = DECK.format(header=header, netlist=netlist, root=root, top=top,
-                           pattern=manchester.spice_pwl(points))
+        names = list(self.envelopes)
+        deck = DECK.format(
+            header=header, netlist=netlist, root=root, top=top,
+            selectors="\n".join(f".param use_{name} = 0" for name in names),
+            sources="\n".join(f"venv_{name} env_{name} 0 {manchester.spice_pwl(points)}"
+                              for name, points in self.envelopes.items()),
+            envelope=" + ".join(f"v(env_{name}) * {{use_{name}}}" for name in names))
         self.deck_path = os.path.join(folder, "receiver.sp")
         with open(self.deck_path, "w") as target:
             target.write(deck)
@@ -110,11 +137,14 @@ class Receiver:
     # Conditions
     # ------------------------------------------------------------------------
 
-    def _parameters(self, code, emf_amp, steady):
+    def _parameters(self, code, emf_amp, envelope):
         if not 0 <= code <= 31:
             raise ValueError(f"trim code {code} is outside 0..31")
+        if envelope not in self.envelopes:
+            raise ValueError(f"no envelope named {envelope}")
         settings = {f"t{bit}": (code >> bit) & 1 for bit in range(5)}
-        settings.update(emf_amp=emf_amp, steady=steady, vdd=self.vdd)
+        settings.update({f"use_{name}": int(name == envelope) for name in self.envelopes})
+        settings.update(emf_amp=emf_amp, vdd=self.vdd)
         for name, value in settings.items():
             self.session.command(f"alterparam {name} = {value:.9g}")
         self.session.command("reset")
@@ -122,7 +152,7 @@ class Receiver:
 
     def set_conditions(self, temp, vdd):
         self.temp, self.vdd = float(temp), float(vdd)
-        self._parameters(0, 0.0, 1)
+        self._parameters(0, 0.0, "steady")
         self.session.command("ac lin 1 125k 125k")
         self.gain = self._gain_from_ac()
         self.session.command("destroy all")
@@ -138,11 +168,11 @@ class Receiver:
     # Transients
     # ------------------------------------------------------------------------
 
-    def _transient(self, code, carrier_mv, stop_s, steady, extra=()):
+    def _transient(self, code, carrier_mv, stop_s, envelope, extra=()):
         if self.gain is None:
             raise SimulationError("set_conditions must come before a transient")
         emf = carrier_mv * 1e-3 / self.gain
-        self._parameters(code, emf, steady)
+        self._parameters(code, emf, envelope)
         self.session.command("save v(data) " + " ".join(extra))
         self.session.command(f"tran {STEP_S:g} {stop_s:g} 0 {STEP_S:g}")
         times = self.session.vector("time")
@@ -155,17 +185,24 @@ class Receiver:
         return times, data, traces
 
     def read(self, code, carrier_mv, dwell_s, read_s):
-        times, data, _ = self._transient(code, carrier_mv, dwell_s, 1)
+        times, data, _ = self._transient(code, carrier_mv, dwell_s, "steady")
         return manchester.majority_high(times, data, self.vdd, dwell_s - read_s, dwell_s)
 
     def wakes(self, code, carrier_mv):
         """Data high within 1 ms of a steady carrier and for the whole next 1 ms."""
-        times, data, _ = self._transient(code, carrier_mv, 2e-3, 1)
+        times, data, _ = self._transient(code, carrier_mv, 2e-3, "steady")
         window = times >= 1e-3
         return bool(np.all(data[window] > self.vdd / 2))
 
     def pattern(self, code, carrier_mv, extra=()):
-        return self._transient(code, carrier_mv, PATTERN_RECORD_S, 0, extra)
+        return self._transient(code, carrier_mv, PATTERN_RECORD_S, "pattern", extra)
+
+    def short_pattern(self, code, carrier_mv, extra=()):
+        return self._transient(code, carrier_mv, SHORT_RECORD_S, "short", extra)
+
+    def overload(self, code, carrier_mv, extra=()):
+        """The short frame at carrier_mv after a burst at BURST_LEVEL times it."""
+        return self._transient(code, carrier_mv, OVERLOAD_RECORD_S, "overload", extra)
 
     def close(self):
         self.session.close()

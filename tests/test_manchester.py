@@ -186,3 +186,96 @@ def test_worst_keeps_sign_in_either_order():
     assert manchester.worst([-1.0, 3.0]) == 3.0
     with pytest.raises(MeasurementError):
         manchester.worst([])
+
+
+# ----------------------------------------------------------------------------
+# Overload frame and window decoding
+# ----------------------------------------------------------------------------
+
+def test_overload_envelope_holds_burst_gap_and_frame():
+    points = manchester.overload_points([1, 0, 0, 1], burst_start_s=0.5e-3, burst_s=2e-3,
+                                        burst_level=25.0, frame_start_s=3.5e-3, edge_s=1e-6)
+    times = np.array([point[0] for point in points])
+    levels = np.array([point[1] for point in points])
+    assert np.all(np.diff(times) > 0)
+    assert np.interp(0.4e-3, times, levels) == 0.0
+    assert np.interp(1.5e-3, times, levels) == 25.0
+    assert np.interp(3.0e-3, times, levels) == 0.0
+    assert np.interp(3.6e-3, times, levels) == 1.0
+    assert np.interp(3.9e-3, times, levels) == 0.0
+    assert np.interp(4.3e-3, times, levels) == 1.0
+    assert np.interp(4.6e-3, times, levels) == 0.0
+
+
+def test_overload_envelope_refuses_a_frame_inside_the_burst():
+    with pytest.raises(MeasurementError):
+        manchester.overload_points([1, 0], 0.5e-3, 2e-3, 25.0, 2.0e-3)
+
+
+def test_frame_bits_read_from_the_window_start():
+    bits = [0, 1, 0, 0]
+    times, volts = record(manchester.chips(bits), start_s=3.5e-3, stop_s=6e-3)
+    burst = (times > 0.5e-3) & (times < 2.6e-3)
+    volts[burst] = VDD
+    assert manchester.frame_bits(times, volts, VDD, len(bits), start_s=3.4e-3) == bits
+    from_record_start = manchester.frame_bits(times, volts, VDD, len(bits))
+    assert manchester.bit_errors(bits, from_record_start) > 0
+    assert manchester.frame_bits(times, volts, VDD, len(bits), start_s=1.0e-3) is None
+
+
+def test_frame_bits_lose_the_frame_to_a_late_burst_edge():
+    bits = [0, 1, 0, 0]
+    times, volts = record(manchester.chips(bits), start_s=3.5e-3, stop_s=6e-3)
+    volts[(times > 3.3e-3) & (times < 3.45e-3)] = VDD
+    received = manchester.frame_bits(times, volts, VDD, len(bits), start_s=3.2e-3)
+    assert manchester.bit_errors(bits, received) > 0
+
+
+def test_frame_bits_refuse_a_window_outside_the_record():
+    times, volts = record([1, 0], stop_s=2e-3)
+    with pytest.raises(MeasurementError):
+        manchester.frame_bits(times, volts, VDD, 1, start_s=3e-3)
+    with pytest.raises(MeasurementError):
+        manchester.frame_bits(times, volts, VDD, 1, start_s=-1e-3)
+
+
+def test_period_mean_takes_the_period_before_the_instant():
+    times = np.linspace(0, 100e-6, 10001)
+    volts = 0.5 + 0.1 * np.sin(2 * np.pi * 125e3 * times) + np.where(times > 50e-6, 0.02, 0.0)
+    assert manchester.period_mean(times, volts, 40e-6) == pytest.approx(0.5, abs=1e-4)
+    assert manchester.period_mean(times, volts, 96e-6) == pytest.approx(0.52, abs=1e-4)
+    with pytest.raises(MeasurementError):
+        manchester.period_mean(times, volts, 4e-6)
+    volts[5000] = np.nan
+    with pytest.raises(MeasurementError):
+        manchester.period_mean(times, volts, 56e-6)
+
+
+def test_recovery_time_follows_a_decaying_shift():
+    times = np.linspace(0, 2e-3, 200001)
+    decay = np.where(times > 0.5e-3, 0.05 * np.exp(-(times - 0.5e-3) / 100e-6), 0.05)
+    volts = 0.5 + 0.1 * np.sin(2 * np.pi * 125e3 * times) + decay
+    delay = manchester.recovery_time(times, volts, 0.5, 1e-3, 0.5e-3)
+    assert delay == pytest.approx(100e-6 * np.log(50) + 4e-6, rel=0.03)
+    assert manchester.recovery_time(times, volts, 0.5, 0.2, 0.5e-3) == 0.0
+
+
+def test_recovery_time_is_none_when_the_shift_stays():
+    times = np.linspace(0, 2e-3, 20001)
+    volts = np.where(times > 1e-3, 0.52, 0.5)
+    assert manchester.recovery_time(times, volts, 0.5, 1e-3, 0.5e-3) is None
+    settled = 0.5e-3 + 0.95 * 8e-6
+    assert manchester.recovery_time(times, volts, 0.52, 1e-3, 0.5e-3) == pytest.approx(
+        settled, abs=0.2e-6)
+
+
+def test_recovery_time_refuses_a_bad_window_or_record():
+    times = np.linspace(0, 2e-3, 20001)
+    volts = np.full_like(times, 0.5)
+    with pytest.raises(MeasurementError):
+        manchester.recovery_time(times, volts, 0.5, 1e-3, 3e-3)
+    with pytest.raises(MeasurementError):
+        manchester.recovery_time(times, volts, 0.5, 0.0, 1e-3)
+    volts[100] = np.nan
+    with pytest.raises(MeasurementError):
+        manchester.recovery_time(times, volts, 0.5, 1e-3, 1e-3)
