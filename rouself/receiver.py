@@ -12,7 +12,7 @@ from . import manchester
 from .ngspice import Session, SimulationError
 
 PATTERN_START_S = 0.5e-3
-PATTERN_RECORD_S = 10e-3
+PATTERN_RECORD_S = 9e-3
 
 # Frames at large carriers carry the first eight bits only, to save run time.
 SHORT_BITS = 8
