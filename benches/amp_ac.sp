@@ -13,7 +13,7 @@
 vsupply  vdd 0 {vdd}
 iref_src vdd iref 20n
 rref     vdd iref 1g
-xbias    vdd 0 iref hold vmid ibn_amp ibn_aux ibp_det ibp_dac ibn_cmp bias
+xbias    vdd 0 iref hold vmid ibn_amp ibn_aux ibp_det ibp_dac ibn_cmp hold_amp bias
 
 * stand-ins for the DAC and comparator bias diodes
 xdac_diode ibp_dac ibp_dac 0   0   sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -29,17 +29,17 @@ xcoil  emf   lf_in 0 coil
 * Amplifier and load
 * ----------------------------------------------------------------------------
 vsense   lf_in amp_in 0
-xamp     vdd 0 amp_in amp_out amp_out ibn_amp ibn_aux amp
+xamp     vdd 0 amp_in amp_out amp_out ibn_amp ibn_aux hold_amp amp
 xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep detector
 
 .control
 set num_threads=1
-save v(lf_in) v(amp_out) v(xamp.xcore.ps) i(vsense)
+save v(lf_in) v(amp_out) v(xamp.ps) i(vsense)
 ac dec 50 1k 10meg
 
 let gain_lin = mag(v(amp_out) / v(lf_in))
 let gain_vec = db(v(amp_out) / v(lf_in))
-let ps_vec   = mag(v(xamp.xcore.ps) / v(amp_out))
+let ps_vec   = mag(v(xamp.ps) / v(amp_out))
 let cin_vec  = imag(i(vsense) / v(lf_in)) / (2 * pi * frequency) * 1e12
 meas ac gain_db  find gain_vec at=125k
 meas ac ps_ratio find ps_vec   at=125k

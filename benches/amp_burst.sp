@@ -13,7 +13,7 @@
 vsupply  vdd 0 {vdd}
 iref_src vdd iref 20n
 rref     vdd iref 1g
-xbias    vdd 0 iref hold vmid ibn_amp ibn_aux ibp_det ibp_dac ibn_cmp bias
+xbias    vdd 0 iref hold vmid ibn_amp ibn_aux ibp_det ibp_dac ibn_cmp hold_amp bias
 
 * stand-ins for the DAC and comparator bias diodes
 xdac_diode ibp_dac ibp_dac 0   0   sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -30,7 +30,7 @@ vburst emf  emf2 dc 0 sin(0 {emf_peak}  125k 1m)
 vstop  emf2 0    dc 0 sin(0 {-emf_peak} 125k 3m)
 xcoil  emf   lf_in 0 coil
 
-xamp     vdd 0 lf_in amp_out amp_out ibn_amp ibn_aux amp
+xamp     vdd 0 lf_in amp_out amp_out ibn_amp ibn_aux hold_amp amp
 xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep detector
 
 .control

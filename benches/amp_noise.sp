@@ -13,7 +13,7 @@
 vsupply  vdd 0 {vdd}
 iref_src vdd iref 20n
 rref     vdd iref 1g
-xbias    vdd 0 iref hold vmid ibn_amp ibn_aux ibp_det ibp_dac ibn_cmp bias
+xbias    vdd 0 iref hold vmid ibn_amp ibn_aux ibp_det ibp_dac ibn_cmp hold_amp bias
 
 * stand-ins for the DAC and comparator bias diodes
 xdac_diode ibp_dac ibp_dac 0   0   sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -32,54 +32,72 @@ ctune  lf_in 0     {225p - c_macro}
 * ----------------------------------------------------------------------------
 * Amplifier and load
 * ----------------------------------------------------------------------------
+* The bias lines pass through 0 V sources so that their currents can be read
+* for the copy below.
 vsense   lf_in amp_in 0
-xamp     vdd 0 amp_in amp_out amp_out ibn_amp ibn_aux amp
+vline_amp ibn_amp ibn_amp_in 0
+vline_aux ibn_aux ibn_aux_in 0
+xamp     vdd 0 amp_in amp_out amp_out ibn_amp_in ibn_aux_in hold_amp amp
 xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep detector
+
+* ----------------------------------------------------------------------------
+* Copy with noiseless bias lines
+* ----------------------------------------------------------------------------
+* The copy has its own coil and bias cell, but its amplifier takes ibn_amp and
+* ibn_aux from ideal current sources set to the currents of the first copy.
+* Ideal sources make no noise, so the difference of the two outputs is the
+* bias tree's share, with no device names needed.
+xbias_q  vdd 0 iref_q hold_q vmid_q ibn_amp_q ibn_aux_q ibp_det_q ibp_dac_q ibn_cmp_q hold_amp_q bias
+iref_q   vdd iref_q 20n
+rref_q   vdd iref_q 1g
+xdac_q   ibp_dac_q ibp_dac_q 0   0   sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmp_q   ibn_cmp_q ibn_cmp_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_amp_q ibn_amp_q ibn_amp_q vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_aux_q ibn_aux_q ibn_aux_q vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+vemf_q   emf_q 0 dc 0 ac 1
+rloss_q  emf_q tap_q 282.8
+lcoil_q  tap_q lf_in_q 7.2m
+ctune_q  lf_in_q 0 {225p - c_macro}
+iline_amp ibn_amp_i 0 1u
+iline_aux ibn_aux_i 0 20n
+xamp_q   vdd 0 lf_in_q amp_out_q amp_out_q ibn_amp_i ibn_aux_i hold_amp_q amp
+xdet_q   vdd 0 amp_out_q vmid_q hold_q ibp_det_q det_main_q det_rep_q detector
 
 .control
 set num_threads=1
 
+* bias line currents of the first copy, copied to the ideal sources
+op
+let line_amp = -i(vline_amp)
+let line_aux = -i(vline_aux)
+let line_amp_na = line_amp * 1e9
+echo "line_amp_na = $&line_amp_na"
+alter iline_amp dc = $&line_amp
+alter iline_aux dc = $&line_aux
+
 * gain from lf_in at the carrier
 ac lin 1 125k 125k
 let gain_125k = mag(v(amp_out) / v(lf_in))
+let gain_q_125k = mag(v(amp_out_q) / v(lf_in_q))
 
 * output noise over the band
 noise v(amp_out) vemf dec 50 10k 1meg 1
 setplot noise2
 let gain = ac1.gain_125k
+let total_v2 = onoise_total^2
 let noise_uv = onoise_total / gain * 1e6
+let coil_uv = onoise_total_rloss / gain * 1e6
 echo "noise_uv = $&noise_uv"
-
-* breakdown, input-referred; each device total is in V rms at amp_out
-let pair_v2  = onoise_total.m.xamp.xcore.xmn.msky130_fd_pr__nfet_01v8^2
-let pair_v2  = pair_v2 + onoise_total.m.xamp.xcore.xmp.msky130_fd_pr__pfet_01v8^2
-let rf_v2    = onoise_total.m.xamp.xnetwork.xmfa.msky130_fd_pr__pfet_01v8^2
-let rf_v2    = rf_v2 + onoise_total.m.xamp.xnetwork.xmfb.msky130_fd_pr__pfet_01v8^2
-let rf_v2    = rf_v2 + onoise_total.m.xamp.xnetwork.xmqr.msky130_fd_pr__nfet_01v8^2
-let pgate_v2 = onoise_total.m.xamp.xcore.xmqp0.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xamp.xcore.xmqp1.msky130_fd_pr__nfet_01v8^2
-let pgate_v2 = pgate_v2 + onoise_total.m.xamp.xcore.xmqd.msky130_fd_pr__nfet_01v8^2
-let coil_v2  = onoise_total_rloss^2
-let top_v2   = 0
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49
-  let top_v2 = top_v2 + onoise_total.m.xamp.xcore.xmt{$k}.msky130_fd_pr__pfet_01v8^2
-  let top_v2 = top_v2 + onoise_total.m.xamp.xcore.xmtc{$k}.msky130_fd_pr__pfet_01v8^2
-end
-
-* The bias share is what is left: the bias cell, the ibn_amp diode, the gate
-* filter, the ibn_aux branches and the detector's input network, which is
-* small. Counting the detector here keeps the figure on the safe side.
-let bias_v2 = onoise_total^2 - pair_v2 - rf_v2 - pgate_v2 - coil_v2 - top_v2
-let pair_uv       = sqrt(pair_v2)  / gain * 1e6
-let rf_uv         = sqrt(rf_v2)    / gain * 1e6
-let pgate_uv      = sqrt(pgate_v2) / gain * 1e6
-let coil_uv       = sqrt(coil_v2)  / gain * 1e6
-let top_source_uv = sqrt(top_v2)   / gain * 1e6
-let bias_share_uv = sqrt(abs(bias_v2)) / gain * 1e6
-echo "pair_uv = $&pair_uv"
-echo "top_source_uv = $&top_source_uv"
-echo "bias_share_uv = $&bias_share_uv"
-echo "rf_uv = $&rf_uv"
-echo "pgate_uv = $&pgate_uv"
 echo "coil_uv = $&coil_uv"
+
+noise v(amp_out_q) vemf_q dec 50 10k 1meg 1
+setplot noise4
+let gain_q = ac1.gain_q_125k
+let quiet_uv = onoise_total / gain_q * 1e6
+let bias_v2 = noise2.total_v2 - onoise_total^2
+let bias_share_uv = sqrt(abs(bias_v2)) / noise2.gain * 1e6
+echo "quiet_uv = $&quiet_uv"
+echo "bias_share_uv = $&bias_share_uv"
 .endc
 .end

@@ -13,7 +13,7 @@
 vsupply  vdd 0 {vdd}
 iref_src vdd iref 20n
 rref     vdd iref 1g
-xbias    vdd 0 iref hold vmid ibn_amp ibn_aux ibp_det ibp_dac ibn_cmp bias
+xbias    vdd 0 iref hold vmid ibn_amp ibn_aux ibp_det ibp_dac ibn_cmp hold_amp bias
 
 * stand-ins for the DAC and comparator bias diodes
 xdac_diode ibp_dac ibp_dac 0   0   sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -28,7 +28,7 @@ xcoil  emf   lf_in 0 coil
 * ----------------------------------------------------------------------------
 * Amplifier, opened between the OTA drain and amp_out
 * ----------------------------------------------------------------------------
-xamp     vdd 0 lf_in od amp_out ibn_amp ibn_aux amp
+xamp     vdd 0 lf_in od amp_out ibn_amp ibn_aux hold_amp amp
 xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep detector
 
 vprobe   od amp_out dc 0 ac 1

@@ -16,7 +16,7 @@ Vload  vddload 0 {vdd}
 Iref   vddcell iref 20n
 Rref   vddcell iref 1G
 
-Xbias  vddcell 0 iref hold vmid ibn_amp ibn_aux ibp_det ibp_dac ibn_cmp bias
+Xbias  vddcell 0 iref hold vmid ibn_amp ibn_aux ibp_det ibp_dac ibn_cmp hold_amp bias
 
 * ----------------------------------------------------------------------------
 * Line loads

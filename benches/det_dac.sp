@@ -20,7 +20,7 @@ det_dac  replica offset against trim code, and trim leakage
 Vsup   vdd     0       {vdd}
 Iref   vdd     iref    20n
 Rref   vdd     iref    1G
-Xbias  vdd 0 iref hold vmid ibn_amp ibn_aux bias_det bias_dac ibn_cmp bias
+Xbias  vdd 0 iref hold vmid ibn_amp ibn_aux bias_det bias_dac ibn_cmp hold_amp bias
 XLamp  ibn_amp ibn_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLaux  ibn_aux ibn_aux vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLcmp  ibn_cmp ibn_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

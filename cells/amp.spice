@@ -3,20 +3,12 @@
 * ============================================================================
 * The OTA drain (out) and the feedback network's output plate (fb) are
 * separate ports, joined in the macro, so that the loop-gain testbench can
-* open the loop between them around the whole cell.
+* open the loop between them around the whole cell. The cell is flat, so that
+* its internal nodes carry the same names in the extracted layout.
 * The unit groups of the top source, its cascodes, the decoupling and Ci were
 * typed out by scripts/amp_units.py; the rest is hand-written.
 
-.subckt amp vdd vss in out fb ibn_amp ibn_aux
-xcore    vdd vss x out ibn_amp ibn_aux gref nbias  amp_core
-xnetwork vss in x fb gref nbias                    amp_network
-.ends amp
-
-* ============================================================================
-* OTA and its bias
-* ============================================================================
-
-.subckt amp_core vdd vss x od ibn_amp ibn_aux gref nbias
+.subckt amp vdd vss in out fb ibn_amp ibn_aux hold
 
 * ----------------------------------------------------------------------------
 * Top source and gate filter
@@ -149,26 +141,11 @@ XMC2 mc2 ibn_aux mc3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=
 XMC3 mc3 ibn_aux vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMND  nbias nbias vss vss     sky130_fd_pr__nfet_01v8 w=2    l=2  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate level for the high-value bias devices
 
-* Replica of the pseudo-resistor: xrep sits at the level of x, and the PMOS
-* below it runs at the current density that Rf is meant to have, so gref
-* follows the PMOS threshold over the corners.
-XMS0 xrep ibn_aux ms1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, about 6 nA
-XMS1 ms1 ibn_aux ms2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS2 ms2 ibn_aux ms3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS3 ms3 ibn_aux vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNX0 xrep xrep mx1 vss       sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series copy the drop of XMN
-XMNX1 mx1 xrep vss vss        sky130_fd_pr__nfet_01v8 w=0.42 l=8  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMRP0 gref gref xrep xrep     sky130_fd_pr__pfet_01v8 w=32   l=1  ad=9.28 as=9.28 pd=64.58 ps=64.58 $ with XMRP1, four times XMFA
-XMRP1 gref gref xrep xrep     sky130_fd_pr__pfet_01v8 w=32   l=1  ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMK0 gref nbias mk1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three in series, about 0.1 nA sink
-XMK1 mk1 nbias mk2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMK2 mk2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 * ----------------------------------------------------------------------------
 * Current-reuse inverter
 * ----------------------------------------------------------------------------
-XMN   od x vss vss          sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 um2, weak inversion
-XMP   od pgate ps ps        sky130_fd_pr__pfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 100 um2, own well
+XMN   out x vss vss          sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 um2, weak inversion
+XMP   out pgate ps ps        sky130_fd_pr__pfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 100 um2, own well
 
 XCP   x pgate sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4                                         $ 2.5 pF coupling
 XMQP0 pgate nbias mq1 vss   sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series hold pgate at 0 V, quiet
@@ -192,6 +169,103 @@ XMDC9  vss ps vss vss sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58
 XMDC10 vss ps vss vss sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMDC11 vss ps vss vss sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
+* ============================================================================
+* Feedback network
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Ci, 32 units
+* ----------------------------------------------------------------------------
+XCI0  x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI1  x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI2  x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI3  x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI4  x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI5  x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI6  x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI7  x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI8  x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI9  x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI10 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI11 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI12 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI13 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI14 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI15 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI16 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI17 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI18 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI19 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI20 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI21 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI22 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI23 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI24 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI25 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI26 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI27 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI28 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI29 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI30 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCI31 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+
+* ----------------------------------------------------------------------------
+* Rf, anti-series PMOS pair
+* ----------------------------------------------------------------------------
+* Wells and gate are referred to the middle node rfm. rfm is held halfway
+* between x and fb at the carrier by equal MIMs to both sides, so that
+* neither device takes most of the swing, and the lower one goes to x rather
+* than vss to keep that balance while the amplifier clips.
+* 6 units each side, short so that the gate can sit well above vss
+XMFA0  x  rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFA1  x  rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFA2  x  rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFA3  x  rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFA4  x  rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFA5  x  rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFB0  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFB1  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFB2  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFB3  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFB4  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFB5  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Cf is split into two equal T networks around the pair, two units on each
+* arm: x and fb to rfm, which keeps rfm halfway between them at the carrier,
+* and x and fb to rfg, which gives the gate the same swing. Each T adds
+* 100 fF from x to fb, so the feedback capacitance is 200 fF and A0 = 16.
+XCBB0 x   rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCBB1 x   rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCBA0 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCBA1 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCRH0 x   rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCRH1 x   rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCRG0 fb  rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCRG1 fb  rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+
+* The gate is set against rfm by PMOS devices whose wells sit on their
+* sources. XMGF follows rfm up one source-gate drop, and XMGM, its twin,
+* comes back down at 1/60 of its current, which leaves rfr about 0.14 V above
+* rfm. XMGR, one pair unit, then drops to rfd at the sink's current, so the
+* pair runs at a fixed fraction of XMGR's current density at every corner.
+* XMGI keeps the chain's capacitance off rfg, whose swing comes from the T
+* network and must match rfm's closely.
+XMGT0 rfs ibn_aux mg1 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, about 6 nA
+XMGT1 mg1 ibn_aux mg2 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGT2 mg2 ibn_aux mg3 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGT3 mg3 ibn_aux vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGF  vss rfm rfs rfs      sky130_fd_pr__pfet_01v8 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, small to keep its overlap off rfm
+XMGM  rfr rfr rfs rfs      sky130_fd_pr__pfet_01v8 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMGF, at the sink's current
+XMGR  rfd rfd rfr rfr      sky130_fd_pr__pfet_01v8 w=8    l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gate drop, one pair unit
+XMGS0 rfd nbias mg4 vss    sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three in series, about 0.1 nA sink
+XMGS1 mg4 nbias mg5 vss    sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGS2 mg5 nbias vss vss    sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGI  rfg nbias rfd vss    sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ isolation, keeps the chain's capacitance off rfg
+
+* While hold is asserted rfg sits at vss and the pair conducts freely, so that
+* x reaches its operating point in well under a millisecond.
+XMGH  rfg hold vss vss     sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up pull-down
+
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
@@ -201,99 +275,26 @@ cw_mr1    mr1    vss 2f
 cw_mtc    mtc    vss 6f
 cw_fbias  fbias  vss 2f
 cw_nbias  nbias  vss 4f
-cw_xrep   xrep   vss 2f
-cw_mx1    mx1    vss 2f
-cw_gref   gref   vss 4f
 cw_pgate  pgate  vss 4f
 cw_mq1    mq1    vss 2f
 cw_ps     ps     vss 10f
-cw_od     od     vss 4f
 cw_mb1    mb1    vss 2f
 cw_mb2    mb2    vss 2f
 cw_mb3    mb3    vss 2f
 cw_mc1    mc1    vss 2f
 cw_mc2    mc2    vss 2f
 cw_mc3    mc3    vss 2f
-cw_ms1    ms1    vss 2f
-cw_ms2    ms2    vss 2f
-cw_ms3    ms3    vss 2f
-cw_mk1    mk1    vss 2f
-cw_mk2    mk2    vss 2f
-
-.ends amp_core
-
-* ============================================================================
-* Feedback network
-* ============================================================================
-
-.subckt amp_network vss in x out gref nbias
-
-* ----------------------------------------------------------------------------
-* Ci, 32 units
-* ----------------------------------------------------------------------------
-XCI0  in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI1  in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI2  in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI3  in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI4  in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI5  in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI6  in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI7  in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI8  in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI9  in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI10 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI11 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI12 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI13 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI14 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI15 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI16 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI17 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI18 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI19 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI20 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI21 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI22 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI23 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI24 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI25 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI26 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI27 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI28 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI29 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI30 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCI31 in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-
-* ----------------------------------------------------------------------------
-* Cf, 2 units
-* ----------------------------------------------------------------------------
-XCF0  out x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCF1  out x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-
-* ----------------------------------------------------------------------------
-* Rf, anti-series PMOS pair
-* ----------------------------------------------------------------------------
-* Wells and gates are referred to the middle node rfm. rfm must sit halfway
-* between x and out at the carrier, else one device sees most of the swing and
-* rectifies it, so it is balanced by equal MIMs to out and to vss (x is a
-* virtual ground). The gate takes the same half swing from its own divider
-* rather than from rfm, because a coupling capacitor on rfm stores common-mode
-* charge during a burst and returns it through x afterwards. Its DC comes from
-* the replica level gref through XMQR.
-XMFA  x   rfg rfm rfm  sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 1.4 GOhm each at 27 C
-XMFB  out rfg rfm rfm  sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMFA
-
-XCBA  out rfm sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                         $ 50 fF balance, out side
-XCBB  rfm vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                         $ 50 fF balance, ground side
-XCRG  out rfg sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                       $ 200 fF gate divider, out side
-XCRH  rfg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                       $ 200 fF gate divider, ground side
-XMQR  rfg nbias gref vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ DC path for rfg, 40 us
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
+cw_out    out    vss 4f
 cw_x      x      vss 8f
 cw_rfm    rfm    vss 3f
 cw_rfg    rfg    vss 2f
+cw_rfs    rfs    vss 2f
+cw_rfr    rfr    vss 2f
+cw_rfd    rfd    vss 2f
+cw_mg4    mg4    vss 2f
+cw_mg5    mg5    vss 2f
+cw_mg1    mg1    vss 2f
+cw_mg2    mg2    vss 2f
+cw_mg3    mg3    vss 2f
 
-.ends amp_network
+.ends amp

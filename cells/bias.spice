@@ -2,7 +2,7 @@
 * bias.spice  reference mirror tree and start-up timer
 * ============================================================================
 
-.subckt bias vdd vss iref hold vmid ibn_amp ibn_aux ibp_det ibp_dac ibn_cmp
+.subckt bias vdd vss iref hold vmid ibn_amp ibn_aux ibp_det ibp_dac ibn_cmp hold_amp
 
 * ----------------------------------------------------------------------------
 * NMOS reference and sinks
@@ -138,6 +138,20 @@ XMS25 x2      x1   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.12 as=0.1
 XMS26 hold    x2   vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS27 hold    x2   vss   vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
+* early release for the amplifier
+* A second trip stage on tmr at one NMOS drop releases the amplifier's Rf gate
+* several milliseconds before hold falls, so that amp_out has settled when
+* the detector clamps let go. Its pull-up is cut once tripped, as above.
+XMS28 x3      tmr  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one drop
+XMS29 nstarve2 vpg ns29  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve, two in series, about 10 nA
+XMS29B ns29   vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS30 x3      x4   nstarve2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cut once tripped
+XCS2  vdd     x3   sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF
+XMS31 x4      x3   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42 $ limits shoot-through
+XMS32 x4      x3   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS33 hold_amp x4  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives one gate
+XMS34 hold_amp x4  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
@@ -187,5 +201,8 @@ cw_ndrop   ndrop   vss 2f
 cw_nstarve nstarve vss 2f
 cw_x1      x1      vss 3f
 cw_x2      x2      vss 3f
+cw_nstarve2 nstarve2 vss 2f
+cw_x3      x3      vss 3f
+cw_x4      x4      vss 3f
 
 .ends bias
