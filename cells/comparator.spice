@@ -22,12 +22,12 @@ XMB4  stage2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=
 * ----------------------------------------------------------------------------
 * One identical RC on each input, near 35 kHz with the pair's gate. Behind
 * the 1 pF hold the carrier ripple on det_main is several mV, and the first
-* stage's 15 kHz pole alone left the data pin chattering at every edge. The
+* stage's pole near 6 kHz alone left the data pin chattering at every edge. The
 * filter sits here rather than in the detector because the trim DAC sinks
 * its current from det_rep, which a series resistor would turn into offset.
 
 XRFP  inp     inp_f   vss       sky130_fd_pr__res_xhigh_po_0p35 l=500                                  $ 2.9 MOhm
-XRFN  inn     inn_f   vss       sky130_fd_pr__res_xhigh_po_0p35 l=250                                  $ matches XRFP
+XRFN  inn     inn_f   vss       sky130_fd_pr__res_xhigh_po_0p35 l=500                                  $ matches XRFP
 XCFP  vss     inp_f   vss  vss  sky130_fd_pr__pfet_01v8 w=8    l=17.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.2 pF, accumulation at 0.5 V
 XCFN  vss     inn_f   vss  vss  sky130_fd_pr__pfet_01v8 w=8    l=17.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XCFP
 
