@@ -10,7 +10,9 @@ import numpy as np
 
 from . import manchester, trim
 from .ngspice import SimulationError
-from .receiver import TRIM_TEMP, TRIM_VDD, Receiver, threshold_search
+from .receiver import (BURST_LEVEL, BURST_S, BURST_START_S, OVERLOAD_FRAME_START_S,
+                       PATTERN_START_S, SHORT_BITS, TRIM_TEMP, TRIM_VDD, Receiver,
+                       threshold_search)
 
 PATTERN = "tests/cases/pattern.txt"
 
@@ -103,7 +105,7 @@ RECOVERY_BAND_V = {"amp_out": 2e-3, "det_main - det_rep": 0.5e-3}
 
 
 def _diagnostics(label, times, traces, instants, recovery=None):
-    """amp_out and det_main less det_rep, each averaged over the carrier period before an instant."""
+    """amp_out and det_main less det_rep, each averaged over the period before an instant."""
     amp_out = traces["v(xmacro.amp_out)"]
     difference = traces["v(xmacro.det_main)"] - traces["v(xmacro.det_rep)"]
     rest = manchester.period_mean(times, amp_out, instants["rest"])
@@ -133,8 +135,6 @@ def _diagnostics(label, times, traces, instants, recovery=None):
 
 
 def chain(plot_path=None):
-    from .receiver import (BURST_LEVEL, BURST_S, BURST_START_S, OVERLOAD_FRAME_START_S,
-                           PATTERN_START_S, SHORT_BITS)
     receiver, temp, vdd = _open_receiver()
     code = _trimmed(receiver)
     if code is None:
