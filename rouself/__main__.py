@@ -158,7 +158,8 @@ def chain(plot_path=None):
         label = _label(carrier_mv)
         _frame_figures(label, times, data, vdd, short_bits, manchester.chips(short_bits))
         first_gap_end = PATTERN_START_S + 3 * manchester.CHIP_S
-        _diagnostics(label, times, extra, {"rest": PATTERN_START_S, "end of first gap": first_gap_end})
+        _diagnostics(label, times, extra,
+                     {"rest": PATTERN_START_S, "end of first gap": first_gap_end})
 
     times, data, extra = receiver.overload(code, OVERLOAD_FRAME_MV, DIAGNOSTIC_TRACES)
     burst_end = BURST_START_S + BURST_S
@@ -226,7 +227,6 @@ def function_post(record_path):
 
 def pattern_spice():
     bits = manchester.load_pattern(PATTERN)
-    from .receiver import PATTERN_START_S
     points = manchester.envelope_points(manchester.chips(bits), PATTERN_START_S)
     print("* " + "=" * 76)
     print("* pattern.spice  carrier envelope of the test frame")
