@@ -45,7 +45,7 @@ XRBR  gate_rep vmid vss sky130_fd_pr__res_xhigh_po_0p35 l=2000                  
 XMCR  gate_rep hold vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ matches XMCM
 XMFR  vdd gate_rep det_rep det_rep sky130_fd_pr__nfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ matches XMFM
 XMSR  det_rep ibp_det vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=11 ad=2.47 as=2.47 pd=17.58 ps=17.58    $ 8.3 nA, code 0 sits 6.6 mV high
-XCHR  vss det_rep vss vss sky130_fd_pr__pfet_01v8 w=8 l=17.5 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ matches XCHM
+XCHR  vss det_rep vss vss sky130_fd_pr__pfet_01v8 w=70 l=20 ad=20.3 as=20.3 pd=140.58 ps=140.58      $ 10 pF, see above
 
 * ----------------------------------------------------------------------------
 * Wire loads
