@@ -48,8 +48,8 @@ XMFR  vdd gate_rep det_rep det_rep sky130_fd_pr__nfet_01v8 w=8 l=10 ad=2.32 as=2
 XMSR  det_rep ibp_det vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=11 ad=2.47 as=2.47 pd=17.58 ps=17.58    $ 8.3 nA, code 0 sits 6.6 mV high
 * The replica hold stays at 10 pF. The trim switches share charge with
 * det_rep when a code changes, which kicked a 1.2 pF replica down by 56 mV
-* and toggled data at ss_1v62_0c. The replica carries no carrier, so its
-* release speed does not matter.
+* and toggled data at ss_1v62_0c. The replica sees the carrier about 40 times
+* weaker, so its release speed does not matter.
 XCHR  vss det_rep vss vss sky130_fd_pr__pfet_01v8 w=70 l=20 ad=20.3 as=20.3 pd=140.58 ps=140.58      $ 10 pF against trim kicks
 
 * ----------------------------------------------------------------------------
