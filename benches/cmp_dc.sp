@@ -15,7 +15,7 @@ cmp_dc  comparator trip point and gain against input common mode
 Vsup   vdd  0    {vdd}
 Iref   vdd  iref 20n
 Rref   vdd  iref 1G
-Xbias  vdd 0 iref hold_bias vmid ibn_amp ibn_aux ibp_det ibp_dac ibn_cmp hold_amp bias
+Xbias  vdd 0 iref hold_bias vmid ibn_amp ibn_aux ibp_det ibp_dac ibn_cmp bias
 XLamp  ibn_amp ibn_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLaux  ibn_aux ibn_aux vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLdet  ibp_det ibp_det 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -39,8 +39,7 @@ Coutb  outb 0 2f
 * Runs
 * ----------------------------------------------------------------------------
 * A coarse sweep finds the trip point, a fine one around it gives the gain
-* to stage2, and an AC run at the balance point gives the input filter's
-* corner and the first pole, which includes that filter.
+* to stage2, and an AC run at the balance point gives the first pole.
 
 .control
 set num_threads=1
@@ -75,10 +74,6 @@ foreach cm 0.3 0.5 0.8
   meas ac pole1 when stage1_gain=$&corner_gain fall=1
   let pole1_khz = pole1*1e-3
   set pole_$index = "$&pole1_khz"
-  let filter_gain = abs(v(xcmp.inp_f))
-  meas ac filter when filter_gain=0.7071 fall=1
-  let filter_khz = filter*1e-3
-  set filter_$index = "$&filter_khz"
   echo "cm $cm V: stage1 gain $&stage1_dc"
 end
 
@@ -89,9 +84,6 @@ let gain_db_0v3 = $gain_1
 let gain_db_0v5 = $gain_2
 let gain_db_0v8 = $gain_3
 let pole1_khz_0v5 = $pole_2
-let filter_khz_0v3 = $filter_1
-let filter_khz_0v5 = $filter_2
-let filter_khz_0v8 = $filter_3
 let trip_mv = trip_mv_0v5
 let gains = vector(3)
 let gains[0] = gain_db_0v3
@@ -99,7 +91,6 @@ let gains[1] = gain_db_0v5
 let gains[2] = gain_db_0v8
 let gain_db = vecmin(gains)
 print trip_mv_0v3 trip_mv_0v5 trip_mv_0v8 gain_db_0v3 gain_db_0v5 gain_db_0v8 pole1_khz_0v5
-print filter_khz_0v3 filter_khz_0v5 filter_khz_0v8
 print trip_mv gain_db
 
 * held output

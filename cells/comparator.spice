@@ -18,27 +18,13 @@ XMB3  stage2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=
 XMB4  stage2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58
 
 * ----------------------------------------------------------------------------
-* Input filter
-* ----------------------------------------------------------------------------
-* One identical RC on each input, near 35 kHz with the pair's gate. Behind
-* the 1 pF hold the carrier ripple on det_main is several mV, and the first
-* stage's pole near 6 kHz alone left the data pin chattering at every edge. The
-* filter sits here rather than in the detector because the trim DAC sinks
-* its current from det_rep, which a series resistor would turn into offset.
-
-XRFP  inp     inp_f   vss       sky130_fd_pr__res_xhigh_po_0p35 l=500                                  $ 2.9 MOhm
-XRFN  inn     inn_f   vss       sky130_fd_pr__res_xhigh_po_0p35 l=500                                  $ matches XRFP
-XCFP  vss     inp_f   vss  vss  sky130_fd_pr__pfet_01v8 w=8    l=17.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.2 pF, accumulation at 0.5 V
-XCFN  vss     inn_f   vss  vss  sky130_fd_pr__pfet_01v8 w=8    l=17.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XCFP
-
-* ----------------------------------------------------------------------------
 * Input stage
 * ----------------------------------------------------------------------------
 * The pair's wells are tied to the tail to keep body effect out of the
 * headroom at 0.8 V common mode.
 
-XMI1  mirror  inp_f   tail tail sky130_fd_pr__pfet_01v8 w=100  l=2   ad=29   as=29   pd=200.58 ps=200.58 $ 200 um2 for offset
-XMI2  stage1  inn_f   tail tail sky130_fd_pr__pfet_01v8 w=100  l=2   ad=29   as=29   pd=200.58 ps=200.58
+XMI1  mirror  inp     tail tail sky130_fd_pr__pfet_01v8 w=100  l=2   ad=29   as=29   pd=200.58 ps=200.58 $ 200 um2 for offset
+XMI2  stage1  inn     tail tail sky130_fd_pr__pfet_01v8 w=100  l=2   ad=29   as=29   pd=200.58 ps=200.58
 XML1  mirror  mirror  vss  vss  sky130_fd_pr__nfet_01v8 w=15   l=10  ad=4.35 as=4.35 pd=30.58  ps=30.58  $ 150 um2 for offset
 XML2  stage1  mirror  vss  vss  sky130_fd_pr__nfet_01v8 w=15   l=10  ad=4.35 as=4.35 pd=30.58  ps=30.58
 
@@ -76,8 +62,6 @@ XMO4  out     hold    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.15 as=
 * Wire loads
 * ----------------------------------------------------------------------------
 
-cw_inp_f   inp_f   vss 3f
-cw_inn_f   inn_f   vss 3f
 cw_tail    tail    vss 4f
 cw_mirror  mirror  vss 3f
 cw_stage1  stage1  vss 3f
