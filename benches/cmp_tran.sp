@@ -27,7 +27,7 @@ Vhold  hold 0 0
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
-* Each input comes through 10 kOhm onto the detector's 3.5 pF hold capacitor.
+* Each input comes through 10 kOhm onto the detector's 10 pF hold capacitor.
 * inp steps by 4 mV, from 2 mV below inn to 2 mV above, and back.
 
 Vinn   srcn 0 0.5
@@ -35,8 +35,8 @@ Vinp   srcp 0 pwl(0 {0.5+offset} 100u {0.5+offset} 100.1u {0.5+offset+step} 200u
 Vrip   srcr srcp sin(0 {ripple} 125k)
 Rinn   srcn inn 10k
 Rinp   srcr inp 10k
-Cinn   inn  0   3.5p
-Cinp   inp  0   3.5p
+Cinn   inn  0   10p
+Cinp   inp  0   10p
 
 * ----------------------------------------------------------------------------
 * Comparator and load
