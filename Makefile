@@ -3,10 +3,11 @@
 # ============================================================================
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt_1v80_27c
 
-.PHONY: test unit signoff chain sim pattern
+.PHONY: test unit signoff chain sim pattern layout layout-png
 
 # ----------------------------------------------------------------------------
 # What CI runs
@@ -43,3 +44,12 @@ sim:
 # The testbench envelope of the test frame is generated from its case file
 pattern:
 	$(PYTHON) -m rouself pattern-spice > benches/pattern.spice
+
+# ----------------------------------------------------------------------------
+# Amplifier layout
+# ----------------------------------------------------------------------------
+layout:
+	$(KLAYOUT_PYTHON) layout/amp.py build/layout/amp.gds
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/amp.gds doc/amp_layout.png

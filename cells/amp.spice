@@ -192,34 +192,6 @@ XMDC9  vss ps vss vss sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58
 XMDC10 vss ps vss vss sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMDC11 vss ps vss vss sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-cw_fgate  fgate  vss 4f
-cw_mdc    mdc    vss 2f
-cw_mr1    mr1    vss 2f
-cw_mtc    mtc    vss 6f
-cw_fbias  fbias  vss 2f
-cw_nbias  nbias  vss 4f
-cw_xrep   xrep   vss 2f
-cw_mx1    mx1    vss 2f
-cw_gref   gref   vss 4f
-cw_pgate  pgate  vss 4f
-cw_mq1    mq1    vss 2f
-cw_ps     ps     vss 10f
-cw_od     od     vss 4f
-cw_mb1    mb1    vss 2f
-cw_mb2    mb2    vss 2f
-cw_mb3    mb3    vss 2f
-cw_mc1    mc1    vss 2f
-cw_mc2    mc2    vss 2f
-cw_mc3    mc3    vss 2f
-cw_ms1    ms1    vss 2f
-cw_ms2    ms2    vss 2f
-cw_ms3    ms3    vss 2f
-cw_mk1    mk1    vss 2f
-cw_mk2    mk2    vss 2f
-
 .ends amp_core
 
 * ============================================================================
@@ -288,12 +260,5 @@ XCBB  rfm vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                
 XCRG  out rfg sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                       $ 200 fF gate divider, out side
 XCRH  rfg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                       $ 200 fF gate divider, ground side
 XMQR  rfg nbias gref vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ DC path for rfg, 40 us
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-cw_x      x      vss 8f
-cw_rfm    rfm    vss 3f
-cw_rfg    rfg    vss 2f
 
 .ends amp_network

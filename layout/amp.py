@@ -274,17 +274,19 @@ def terminals_of(d, x, y, w, nets, lengths, kind, flip, body):
     return found
 
 
-def draw_rows(d, channel, pmos_top):
-    """The NMOS row below the channel and the PMOS row above it."""
+def draw_nmos_row(d, channel):
     x = 0.0
     for name, nets, lengths, w, gate in NMOS_ROW:
         device = d.strip(x + TAP_GAP + 0.5, ROW_Y, w, nets, lengths, "n", body="vss")
         for tx, ty, net in device["terminals"]:
             channel.connect(tx, ty, gate if net == "gate" else net, "n")
         x += TAP_GAP + 0.5 + device["length"] + SPACING
-    nmos_end = x
+    return x
 
-    x, low = 0.0, pmos_top
+
+def draw_pmos_row(d, channel, pmos_top):
+    """Each device moves right until none of its stubs meets one from below."""
+    x = 0.0
     for name, nets, lengths, w, gate in PMOS_ROW:
         while True:
             y = pmos_top + w + STUB
@@ -296,7 +298,7 @@ def draw_rows(d, channel, pmos_top):
         for tx, ty, net in device["terminals"]:
             channel.connect(tx, ty, gate if net == "gate" else net, "p")
         x += TAP_GAP + 0.5 + device["length"] + SPACING
-    return nmos_end, x
+    return x
 
 
 def draw_replica(d, channel, x, pmos_top):
@@ -485,7 +487,7 @@ def draw_decoupling(d):
         device = d.strip(DECAP_X, y, w, ["vss"] * 5, lengths, "n")
         for tx, ty, net in device["terminals"]:
             if net == "gate":
-                gate_x = tx
+                gate_x, gate_top = tx, ty
                 d.via(tx, ty, "m1", "m2")
             else:
                 columns.add(tx)
@@ -496,7 +498,7 @@ def draw_decoupling(d):
     top = DECAP_Y + (DECAP_STRIPS - 1) * pitch + w + BRIDGE[1] + 1.2
     for x in sorted(columns):
         d.wire("m1", x, BUS_Y["D"], x, top - 0.25)
-    return {"gate_x": gate_x, "gate_top": top, "bottom": DECAP_Y - 1.1}
+    return {"gate_x": gate_x, "gate_top": gate_top}
 
 
 # ============================================================================
@@ -548,6 +550,49 @@ def draw_inverter(d):
 
 
 # ============================================================================
+# Rf network, right of the array
+# ============================================================================
+
+# name, nets of the diffusion regions, gate lengths, width, gate net, kind, body
+RF_MOS = [
+    ("XMF",  ["x", "rfm", "fb"], [1, 1], 16.0, "rfg",   "p", "rfm"),
+    ("XMQR", ["rfg", "gref"],    [2],    0.42, "nbias", "n", "vss"),
+]
+# name, top plate, bottom plate, side
+RF_MIM = [
+    ("XCBA", "fb",  "rfm", 5.0),
+    ("XCBB", "rfm", "vss", 5.0),
+    ("XCRG", "fb",  "rfg", 10.0),
+    ("XCRH", "rfg", "vss", 10.0),
+]
+RF_TRACKS = ["vss", "gref", "nbias", "rfg", "rfm", "fb", "x"]
+RF_X, RF_Y = 96.0, 14.0
+
+
+def draw_rf_network(d):
+    """Devices below a short channel of their own, MIMs above it with plate tabs down."""
+    height = max(mos[3] for mos in RF_MOS)
+    channel = Channel(d, RF_Y + height + STUB + 0.9, RF_TRACKS)
+    x = RF_X
+    for name, nets, lengths, w, gate, kind, body in RF_MOS:
+        device = d.strip(x + TAP_GAP + 0.5, RF_Y, w, nets, lengths, kind, body=body)
+        for tx, ty, net in device["terminals"]:
+            channel.connect(tx, ty, gate if net == "gate" else net, "n")
+        x += TAP_GAP + 0.5 + device["length"] + 3.0
+
+    x, base = RF_X, channel.track_y(RF_TRACKS[-1]) + 4.0
+    for name, top, bottom, side in RF_MIM:
+        mim(d, x, base, side)
+        for tab_x, net, metal in ((x + 1.0, bottom, "m3"), (x + side - 1.0, top, "m4")):
+            y = channel.track_y(net)
+            d.wire(metal, tab_x, y, tab_x, base + 0.5, 0.5)
+            d.via(tab_x, y, "m2", metal)
+            channel.extend(net, tab_x)
+        x += side + 3.0
+    return channel
+
+
+# ============================================================================
 # Top level
 # ============================================================================
 
@@ -585,15 +630,36 @@ def draw(path):
     d.wire("m2", ps_x, ps_y, LEFT_DROPS["ps"], ps_y)
     d.via(LEFT_DROPS["ps"], PS_SPUR_Y, "m1", "m2")
     d.wire("m2", LEFT_DROPS["ps"], PS_SPUR_Y, decap["gate_x"], PS_SPUR_Y)
-    d.wire("m2", decap["gate_x"], PS_SPUR_Y, decap["gate_x"], decap["gate_top"] - 1.6)
+    d.wire("m2", decap["gate_x"], PS_SPUR_Y, decap["gate_x"], decap["gate_top"])
     d.label("m2", "ps", decap["gate_x"], PS_SPUR_Y)
 
     # X from the inverter across the array
     d.wire("m4", inverter["x"], X_BAR_Y, max(array["spines"]), X_BAR_Y, 0.6)
     d.label("m4", "x", inverter["x"], X_BAR_Y)
 
-    # bias rows
-    nmos_end, pmos_end = draw_rows(d, channel, pmos_top)
+    # Rf network, joined to X, fb and vss at its left end and to the bias channel at its right
+    rf = draw_rf_network(d)
+    left = RF_X - 3.0
+    d.wire("m4", max(array["spines"]), X_BAR_Y, left, X_BAR_Y, 0.6)
+    d.wire("m4", left, X_BAR_Y, left, rf.track_y("x"), 0.6)
+    d.via(left, rf.track_y("x"), "m2", "m4")
+    rf.extend("x", left)
+    for net, bus in (("vss", "D"), ("fb", "F")):
+        column = left + (1.0 if net == "vss" else 2.0)
+        d.wire("m1", column, BUS_Y[bus], DECAP_X, BUS_Y[bus], 0.5)
+        d.wire("m1", column, BUS_Y[bus], column, rf.track_y(net))
+        d.via(column, rf.track_y(net), "m1", "m2")
+        rf.extend(net, column)
+
+    # bias rows, with gref and nbias dropped to the Rf channel past the NMOS row
+    nmos_end = draw_nmos_row(d, channel)
+    for offset, net in enumerate(("gref", "nbias")):
+        x = nmos_end + 1.0 + offset
+        channel.connect(x, rf.track_y(net), net, "n")
+        d.via(x, rf.track_y(net), "m1", "m2")
+        rf.extend(net, x)
+    rf.draw()
+    pmos_end = draw_pmos_row(d, channel, pmos_top)
     column_x = pmos_end + 1.5
     column_right, column_top = draw_top_source(d, channel, column_x, pmos_top + 0.6)
     d.box("nwell", -0.4, pmos_top + 0.7, column_right, pmos_top + max(row[3] for row in PMOS_ROW) + STUB + 1.6)
