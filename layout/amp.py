@@ -409,7 +409,7 @@ CAP_AT    = 1.0                                  # capm corner inside its pitch 
 LINE_AT   = {"C": 0.5, "F": 1.1, "D": 1.7}       # bottom-plate m2 lines, from the plate's right edge
 SPINE_AT  = 2.75                                 # X spine in the same gap
 X_BAR_Y   = 10.03                                # between the first two rows
-BUS_Y     = {"D": -1.5, "C": -2.5, "F": -3.5}    # vss, in and fb buses on m1
+BUS_Y     = {"D": -1.5, "C": -2.5, "F": -2.5}    # vss and in buses on m1; Cf lines go on down
 
 
 def unit_kind(col, row):
@@ -452,21 +452,24 @@ def draw_array(d):
                 d.box("m4", spine, middle - 0.5, x + 0.5, middle + 0.5)
 
     # bottom-plate lines down to their buses
+    fb_lines, ends = [], {}
     for (col, kind), ys in lines.items():
         line = col * CAP_PITCH + CAP_AT + CAP_SIDE + 0.2 + LINE_AT[kind]
         d.wire("m2", line, BUS_Y[kind], line, max(ys))
+        if kind == "F":
+            fb_lines.append(line)
+            continue
         d.via(line, BUS_Y[kind], "m1", "m2")
-    span = (CAP_AT + CAP_SIDE + 0.2, (ARRAY - 1) * CAP_PITCH + CAP_AT + CAP_SIDE + 0.2 + LINE_AT["D"])
-    for kind, y in BUS_Y.items():
-        xs = [col * CAP_PITCH + CAP_AT + CAP_SIDE + 0.2 + LINE_AT[kind] for col, k in lines if k == kind]
-        d.wire("m1", min(min(xs), DECAP_X) - 0.2, y, max(xs) + 0.2, y, 0.5)
+        ends[kind] = max(ends.get(kind, line), line)
+    for kind in ("C", "D"):
+        d.wire("m1", DECAP_X - 0.2, BUS_Y[kind], ends[kind] + 0.2, BUS_Y[kind], 0.5)
 
     # X spines in the gaps left of the active columns, joined by a bar under row 1
     top = (ARRAY - 2) * CAP_PITCH + CAP_AT + CAP_SIDE / 2
     spines = [col * CAP_PITCH + CAP_AT + CAP_SIDE + 0.2 + SPINE_AT for col in range(ARRAY - 2)]
     for x in spines:
         d.wire("m4", x, X_BAR_Y, x, top + 0.5, 0.5)
-    return {"spines": spines, "bus_span": span}
+    return {"spines": spines, "fb_lines": sorted(fb_lines), "vss_end": ends["D"]}
 
 
 # ============================================================================
@@ -565,27 +568,28 @@ RF_MIM = [
     ("XCRG", "fb",  "rfg", 10.0),
     ("XCRH", "rfg", "vss", 10.0),
 ]
-RF_TRACKS = ["vss", "gref", "nbias", "rfg", "rfm", "fb", "x"]
-RF_X, RF_Y = 96.0, 14.0
+RF_TRACKS = ["x", "vss", "gref", "nbias", "rfg", "rfm", "fb"]
+RF_TOP    = -5.5      # fb track, which the Cf lines reach from above
+RF_X      = 34.0
 
 
 def draw_rf_network(d):
-    """Devices below a short channel of their own, MIMs above it with plate tabs down."""
-    height = max(mos[3] for mos in RF_MOS)
-    channel = Channel(d, RF_Y + height + STUB + 0.9, RF_TRACKS)
+    """Below the array: a short channel, with the devices and MIMs hanging from it."""
+    channel = Channel(d, RF_TOP - (len(RF_TRACKS) - 1) * TRACK, RF_TRACKS)
+    hang = channel.y - 0.9
     x = RF_X
     for name, nets, lengths, w, gate, kind, body in RF_MOS:
-        device = d.strip(x + TAP_GAP + 0.5, RF_Y, w, nets, lengths, kind, body=body)
+        device = d.strip(x + TAP_GAP + 0.5, hang - w - STUB, w, nets, lengths, kind, body=body)
         for tx, ty, net in device["terminals"]:
             channel.connect(tx, ty, gate if net == "gate" else net, "n")
         x += TAP_GAP + 0.5 + device["length"] + 3.0
 
-    x, base = RF_X, channel.track_y(RF_TRACKS[-1]) + 4.0
     for name, top, bottom, side in RF_MIM:
+        base = hang - 0.5 - side
         mim(d, x, base, side)
         for tab_x, net, metal in ((x + 1.0, bottom, "m3"), (x + side - 1.0, top, "m4")):
             y = channel.track_y(net)
-            d.wire(metal, tab_x, y, tab_x, base + 0.5, 0.5)
+            d.wire(metal, tab_x, base + side - 0.5, tab_x, y, 0.5)
             d.via(tab_x, y, "m2", metal)
             channel.extend(net, tab_x)
         x += side + 3.0
@@ -637,19 +641,19 @@ def draw(path):
     d.wire("m4", inverter["x"], X_BAR_Y, max(array["spines"]), X_BAR_Y, 0.6)
     d.label("m4", "x", inverter["x"], X_BAR_Y)
 
-    # Rf network, joined to X, fb and vss at its left end and to the bias channel at its right
+    # Rf network: X down a spine, fb down the Cf lines, vss from the bus
     rf = draw_rf_network(d)
-    left = RF_X - 3.0
-    d.wire("m4", max(array["spines"]), X_BAR_Y, left, X_BAR_Y, 0.6)
-    d.wire("m4", left, X_BAR_Y, left, rf.track_y("x"), 0.6)
-    d.via(left, rf.track_y("x"), "m2", "m4")
-    rf.extend("x", left)
-    for net, bus in (("vss", "D"), ("fb", "F")):
-        column = left + (1.0 if net == "vss" else 2.0)
-        d.wire("m1", column, BUS_Y[bus], DECAP_X, BUS_Y[bus], 0.5)
-        d.wire("m1", column, BUS_Y[bus], column, rf.track_y(net))
-        d.via(column, rf.track_y(net), "m1", "m2")
-        rf.extend(net, column)
+    spine = min(array["spines"], key=lambda x: abs(x - RF_X - 10.0))
+    d.wire("m4", spine, X_BAR_Y, spine, rf.track_y("x"), 0.5)
+    d.via(spine, rf.track_y("x"), "m2", "m4")
+    rf.extend("x", spine)
+    for x in array["fb_lines"]:
+        d.wire("m2", x, BUS_Y["F"], x, rf.track_y("fb"))
+        rf.extend("fb", x)
+    vss_x = array["vss_end"] - 1.0
+    d.wire("m1", vss_x, BUS_Y["D"], vss_x, rf.track_y("vss"))
+    d.via(vss_x, rf.track_y("vss"), "m1", "m2")
+    rf.extend("vss", vss_x)
 
     # bias rows, with gref and nbias dropped to the Rf channel past the NMOS row
     nmos_end = draw_nmos_row(d, channel)
@@ -670,7 +674,7 @@ def draw(path):
     for net in ("vdd", "vss", "ibn_amp", "ibn_aux"):
         d.label("m2", net, min(channel.reach[net]), channel.track_y(net))
     d.label("m1", "in", DECAP_X, BUS_Y["C"])
-    d.label("m1", "fb", DECAP_X, BUS_Y["F"])
+    d.label("m2", "fb", array["fb_lines"][0], rf.track_y("fb"))
 
     os.makedirs(os.path.dirname(path), exist_ok=True)
     d.layout.write(path)
