@@ -37,9 +37,10 @@ def plot(gds, png, width=1200):
         props.dither_pattern = stipple
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).cell.dbbox().enlarged(2.0, 2.0)
     height = int(width * box.height() / box.width())
+    view.resize(width, height)
+    view.zoom_box(box)
     view.save_image(png, width, height)
 
 
