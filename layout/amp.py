@@ -284,78 +284,75 @@ def draw_nmos_row(d, channel):
     return x
 
 
-def draw_pmos_row(d, channel, pmos_top):
-    """Each device moves right until none of its stubs meets one from below."""
-    x = 0.0
-    for name, nets, lengths, w, gate in PMOS_ROW:
-        while True:
-            y = pmos_top + w + STUB
-            trial = terminals_of(d, x + TAP_GAP + 0.5, y, w, nets, lengths, "p", True, "vdd")
-            if all(channel.clear(tx, "p") for tx, _, _ in trial["terminals"]):
-                break
-            x += 0.5
-        device = d.strip(x + TAP_GAP + 0.5, y, w, nets, lengths, "p", flip=True, body="vdd")
-        for tx, ty, net in device["terminals"]:
-            channel.connect(tx, ty, gate if net == "gate" else net, "p")
-        x += TAP_GAP + 0.5 + device["length"] + SPACING
-    return x
-
-
-def draw_replica(d, channel, x, pmos_top):
-    name, nets, lengths, w, gate = REPLICA
+def place_pmos(d, channel, x, pmos_top, device, body):
+    """The device moves right until none of its stubs meets one from below."""
+    name, nets, lengths, w, gate = device
+    y = pmos_top + w + STUB
     while True:
-        y = pmos_top + w + STUB
-        trial = terminals_of(d, x + TAP_GAP + 0.5, y, w, nets, lengths, "p", True, "xrep")
+        trial = terminals_of(d, x + TAP_GAP + 0.5, y, w, nets, lengths, "p", True, body)
         if all(channel.clear(tx, "p") for tx, _, _ in trial["terminals"]):
             break
         x += 0.5
-    device = d.strip(x + TAP_GAP + 0.5, y, w, nets, lengths, "p", flip=True, body="xrep")
-    for tx, ty, net in device["terminals"]:
+    drawn = d.strip(x + TAP_GAP + 0.5, y, w, nets, lengths, "p", flip=True, body=body)
+    for tx, ty, net in drawn["terminals"]:
         channel.connect(tx, ty, gate if net == "gate" else net, "p")
-    return x + TAP_GAP + 0.5 + device["length"]
+    return x + TAP_GAP + 0.5 + drawn["length"]
+
+
+def draw_pmos_row(d, channel, pmos_top):
+    x = 0.0
+    for device in PMOS_ROW:
+        x = place_pmos(d, channel, x, pmos_top, device, "vdd") + SPACING
+    return x
 
 
 # ============================================================================
 # Top source: 50 units of XMT/XMTC around the XMD/XMDC diode
 # ============================================================================
 
-UNITS, UNIT_PITCH = 50, 1.5
+UNITS      = 50
+UNIT_W     = 1.0      # XMT, XMTC, XMD and XMDC
+UNIT_L     = 20.0     # XMT and XMD
+CASCODE_L  = 1.0      # XMTC and XMDC
+UNIT_PITCH = UNIT_W + 0.5
 
 
 def draw_top_source(d, channel, x0, bottom):
-    """Units run along x as vdd, 20 um gate, mtc, 1 um gate, ps."""
-    vdd_x, mtc_x, ps_x = x0 + 0.2, x0 + 20.6, x0 + 22.0
-    long_gate, short_gate = (x0 + 0.4, x0 + 20.4), (x0 + 20.8, x0 + 21.8)
-    fgate_x, diode_gate_x = x0 + 10.4, x0 + 21.3
+    """Units run along x as vdd, long gate, mtc, cascode gate, ps."""
+    long_gate = (x0 + SD, x0 + SD + UNIT_L)
+    short_gate = (long_gate[1] + SD, long_gate[1] + SD + CASCODE_L)
+    right = short_gate[1] + SD
+    vdd_x, mtc_x, ps_x = x0 + SD / 2, long_gate[1] + SD / 2, right - SD / 2
+    fgate_x, diode_gate_x = sum(long_gate) / 2, sum(short_gate) / 2
 
     rows, y = [], bottom + 0.8
     for unit in range(UNITS + 1):
         rows.append(y)
         if unit == UNITS // 2 - 1:
-            y += 1.0 + 0.8
+            y += UNIT_W + 0.8
         elif unit == UNITS // 2:
-            y += 1.0 + 1.4
+            y += UNIT_W + 1.4
         else:
             y += UNIT_PITCH
     diode = rows[UNITS // 2]
-    top = rows[-1] + 1.0
+    top = rows[-1] + UNIT_W
 
     for row, y in enumerate(rows):
-        d.box("diff", x0, y, x0 + 22.2, y + 1.0)
-        d.column(vdd_x, y, y + 1.0)
+        d.box("diff", x0, y, right, y + UNIT_W)
+        d.column(vdd_x, y, y + UNIT_W)
         if row == UNITS // 2:
-            d.column(ps_x, y, y + 1.0, metal=False)
+            d.column(ps_x, y, y + UNIT_W, metal=False)
         else:
-            d.column(mtc_x, y, y + 1.0)
-            d.column(ps_x, y, y + 1.0)
-    d.box("psdm", x0 - 0.125, rows[0] - 0.125, x0 + 22.325, top + 0.125)
+            d.column(mtc_x, y, y + UNIT_W)
+            d.column(ps_x, y, y + UNIT_W)
+    d.box("psdm", x0 - 0.125, rows[0] - 0.125, right + 0.125, top + 0.125)
 
     # gates: fgate below and above the diode, each part strapped at its far end
     for start, end in (long_gate, short_gate):
         d.box("poly", start, bottom, end, diode - 0.8 + ENDCAP)
-        d.box("poly", start, diode - ENDCAP, end, diode + 1.0 + BRIDGE[1])
-        d.box("poly", start, diode + 2.4 - ENDCAP, end, top + BRIDGE[1])
-    for y1, y2 in ((bottom, bottom + 0.5), (diode + 1.0 + BRIDGE[0], diode + 1.0 + BRIDGE[1]),
+        d.box("poly", start, diode - ENDCAP, end, diode + UNIT_W + BRIDGE[1])
+        d.box("poly", start, rows[UNITS // 2 + 1] - ENDCAP, end, top + BRIDGE[1])
+    for y1, y2 in ((bottom, bottom + 0.5), (diode + UNIT_W + BRIDGE[0], diode + UNIT_W + BRIDGE[1]),
                    (top + BRIDGE[0], top + BRIDGE[1])):
         d.box("poly", long_gate[0], y1, short_gate[1], y2)
     d.poly_contact(fgate_x, bottom + 0.25)
@@ -363,7 +360,7 @@ def draw_top_source(d, channel, x0, bottom):
     d.wire("m1", fgate_x, bottom + 0.25, fgate_x, top + 0.55)
 
     # diode drain and gate on ibn_amp
-    gate_y = diode + 1.0 + 0.55
+    gate_y = diode + UNIT_W + 0.55
     d.poly_contact(diode_gate_x, gate_y)
     d.box("li", diode_gate_x - 0.165, gate_y - 0.165, ps_x + 0.125, gate_y + 0.165)
     d.box("li", ps_x - 0.125, diode + 0.2, ps_x + 0.125, gate_y + 0.165)
@@ -376,17 +373,17 @@ def draw_top_source(d, channel, x0, bottom):
         d.wire("m1", x, rows[0] + 0.3, x, bottom - 0.3)
 
     # body taps either side, in one well
-    for tap_x in (x0 - 1.1, x0 + 22.8):
+    for tap_x in (x0 - 1.1, right + 0.6):
         d.tap(tap_x, rows[0], tap_x + 0.5, top, "n")
         d.wire("m1", tap_x + 0.25, rows[0], tap_x + 0.25, bottom - 0.3)
         channel.connect(tap_x + 0.25, bottom - 0.3, "vdd", "p")
-    d.box("nwell", x0 - 1.5, bottom + 0.4, x0 + 23.7, top + 0.4)
+    d.box("nwell", x0 - 1.5, bottom + 0.4, right + 1.5, top + 0.4)
 
     channel.connect(vdd_x, bottom - 0.3, "vdd", "p")
     channel.connect(ps_x, bottom - 0.3, "ps", "p")
     channel.connect(fgate_x, bottom + 0.25, "fgate", "p")
     channel.connect(diode_gate_x, bottom - 0.3, "ibn_amp", "p")
-    return x0 + 23.7, top
+    return right + 1.5, top
 
 
 # ============================================================================
@@ -476,18 +473,20 @@ def draw_array(d):
 # Decoupling of ps under the array
 # ============================================================================
 
-DECAP_STRIPS, DECAP_X, DECAP_Y = 3, 2.0, 1.5
+DECAP = (24.0, 20.0)      # XMDC width and length
+DECAP_STRIPS, DECAP_GATES = 3, 4
+DECAP_X, DECAP_Y = 2.0, 1.5
 
 
 def draw_decoupling(d):
-    """XMDC0 to XMDC11 as three strips of four 24 by 20 um gates, ptap strips between."""
-    w, pitch = 24.0, 24.0 + BRIDGE[1] + 2.2
-    lengths = [20, 20, 20, 20]
+    """XMDC0 to XMDC11 as three strips of four gates, ptap strips between."""
+    w, pitch = DECAP[0], DECAP[0] + BRIDGE[1] + 2.2
+    lengths = [DECAP[1]] * DECAP_GATES
     gate_x = None
     columns = set()
     for strip in range(DECAP_STRIPS):
         y = DECAP_Y + strip * pitch
-        device = d.strip(DECAP_X, y, w, ["vss"] * 5, lengths, "n")
+        device = d.strip(DECAP_X, y, w, ["vss"] * (DECAP_GATES + 1), lengths, "n")
         for tx, ty, net in device["terminals"]:
             if net == "gate":
                 gate_x, gate_top = tx, ty
@@ -508,24 +507,26 @@ def draw_decoupling(d):
 # Inverter and its coupling capacitor, left of the array
 # ============================================================================
 
-XMN_AT, XMP_AT, XCP_AT = (-20.0, 20.0), (-35.0, 18.0), (-48.0, 52.0)
+INPUT_N  = (20.0, 5.0)     # XMN width and length
+INPUT_P  = (25.0, 4.0)     # XMP
 XCP_SIDE = 35.4
+XMN_AT, XMP_AT, XCP_AT = (-20.0, 20.0), (-35.0, 18.0), (-48.0, 52.0)
 
 
 def draw_inverter(d):
     """XMN in a ptap ring; XMP in its own n-well on ps, ringed by ps and then vss."""
-    xmn = d.strip(*XMN_AT, 20.0, ["out", "vss"], [5.0], "n")
+    xmn = d.strip(*XMN_AT, INPUT_N[0], ["out", "vss"], [INPUT_N[1]], "n")
     (out_n_x, out_n_y, _), (vss_n_x, _, _), (gate_n_x, gate_n_y, _) = xmn["terminals"]
     n_ring = (XMN_AT[0] - 1.0, XMN_AT[1] - 1.0, XMN_AT[0] + xmn["length"] + 1.0, gate_n_y + 1.0)
     d.ring(*n_ring, "p")
-    d.wire("m1", vss_n_x, XMN_AT[1] + 10.0, n_ring[2], XMN_AT[1] + 10.0)
+    d.wire("m1", vss_n_x, XMN_AT[1] + INPUT_N[0] / 2, n_ring[2], XMN_AT[1] + INPUT_N[0] / 2)
 
-    xmp = d.strip(*XMP_AT, 25.0, ["ps", "out"], [4.0], "p")
+    xmp = d.strip(*XMP_AT, INPUT_P[0], ["ps", "out"], [INPUT_P[1]], "p")
     (ps_p_x, _, _), (out_p_x, out_p_y, _), (gate_p_x, gate_p_y, _) = xmp["terminals"]
     p_ring = (XMP_AT[0] - 1.0, XMP_AT[1] - 1.0, XMP_AT[0] + xmp["length"] + 1.0, gate_p_y + 1.0)
     d.ring(*p_ring, "n")
     d.box("nwell", p_ring[0] - 0.9, p_ring[1] - 0.9, p_ring[2] + 0.9, p_ring[3] + 0.9)
-    d.wire("m1", p_ring[0], XMP_AT[1] + 12.0, ps_p_x, XMP_AT[1] + 12.0)
+    d.wire("m1", p_ring[0], XMP_AT[1] + INPUT_P[0] / 2, ps_p_x, XMP_AT[1] + INPUT_P[0] / 2)
     outer = (p_ring[0] - 2.0, p_ring[1] - 2.0, p_ring[2] + 2.0, p_ring[3] + 2.0)
     d.ring(*outer, "p")
 
@@ -667,7 +668,7 @@ def draw(path):
     column_x = pmos_end + 1.5
     column_right, column_top = draw_top_source(d, channel, column_x, pmos_top + 0.6)
     d.box("nwell", -0.4, pmos_top + 0.7, column_right, pmos_top + max(row[3] for row in PMOS_ROW) + STUB + 1.6)
-    draw_replica(d, channel, column_right + 2.5, pmos_top)
+    place_pmos(d, channel, column_right + 2.5, pmos_top, REPLICA, "xrep")
     channel.draw()
 
     # ports
