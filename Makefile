@@ -2,10 +2,10 @@
 # Makefile  tests, sign-off and the main receiver run
 # ============================================================================
 
-PYTHON   ?= python3
-KLAYOUT  ?= $(or $(PYTHON_EXE),python3)
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNER   ?= tt_1v80_27c
+PYTHON        ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER        ?= tt_1v80_27c
 
 .PHONY: test unit signoff chain sim pattern layout layout-png
 
@@ -49,7 +49,7 @@ pattern:
 # Amplifier layout
 # ----------------------------------------------------------------------------
 layout:
-	$(KLAYOUT) layout/amp.py build/layout/amp.gds
+	$(LAYOUT_PYTHON) layout/amp.py build/layout/amp.gds
 
 layout-png: layout
-	$(KLAYOUT) layout/plot.py build/layout/amp.gds doc/amp_layout.png
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/amp.gds doc/amp_layout.png
