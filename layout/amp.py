@@ -677,6 +677,12 @@ def draw(path):
     d.label("m1", "in", DECAP_X, BUS_Y["C"])
     d.label("m2", "fb", array["fb_lines"][0], rf.track_y("fb"))
 
+    # inner nets that benches may probe
+    for net in ("fgate", "fbias", "nbias", "xrep", "gref", "pgate"):
+        d.label("m2", net, min(channel.reach[net]), channel.track_y(net))
+    for net in ("rfg", "rfm"):
+        d.label("m2", net, min(rf.reach[net]), rf.track_y(net))
+
     os.makedirs(os.path.dirname(path), exist_ok=True)
     d.layout.write(path)
 
