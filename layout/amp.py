@@ -144,9 +144,9 @@ class Drawing:
         """One diffusion strip cut by gates that share one net, from (x, y) along +x.
 
         nets names each diffusion region, None for an uncontacted one inside a
-        series stack. The gates are joined by a poly strap on the far side of
-        y from the diffusion when flip is set. Returns the terminals in global
-        coordinates as (x, y of the channel-side end, net), gate included.
+        series stack. A poly strap past the top edge joins the gates, and with
+        flip the strip is mirrored so that the strap faces down. Returns the
+        stub ends as (x, y, net) in global coordinates, the gate's as "gate".
         """
         self.place(x, y, flip)
         regions, gates, at = [], [], 0.0
@@ -177,9 +177,9 @@ class Drawing:
         self.box("m1", gate_x - 0.15, gate_y, gate_x + 0.15, w + BRIDGE[1] + 0.3)
         ends.append((gate_x, w + BRIDGE[1] + 0.3, "gate"))
 
-        bottom = -0.4
+        left, bottom = 0.0, -0.4
         if body is not None:
-            tap_x = -TAP_GAP - 0.5
+            tap_x = left = -TAP_GAP - 0.5
             tap_kind = "n" if kind == "p" else "p"
             self.tap(tap_x, 0, -TAP_GAP, max(w, 0.42), tap_kind)
             centre = tap_x + 0.25
@@ -190,14 +190,14 @@ class Drawing:
                 # strips get a tap rail along their far side.
                 self.tap(tap_x, -TAP_GAP - 0.5, at + 0.5, -TAP_GAP, tap_kind)
                 self.box("m1", tap_x, -TAP_GAP, -TAP_GAP, 0)
-                self.box("nsdm" if kind == "p" else "psdm", tap_x - 0.125, -TAP_GAP - 0.125, -TAP_GAP + 0.125, 0.125)
+                self.box("nsdm" if kind == "p" else "psdm",
+                         tap_x - 0.125, -TAP_GAP - 0.125, -TAP_GAP + 0.125, 0.125)
                 bottom = -TAP_GAP - 0.9
-        extent = (tap_x if body is not None else 0, -ENDCAP, at, w + BRIDGE[1])
         if kind == "p":
-            self.box("nwell", extent[0] - 0.4, bottom, at + 0.9, w + 0.4)
+            self.box("nwell", left - 0.4, bottom, at + 0.9, w + 0.4)
         terminals = [(*self.to_global(px, py), net) for px, py, net in ends]
         self.place(0, 0)
-        return {"terminals": terminals, "length": at, "left": extent[0]}
+        return {"terminals": terminals, "length": at}
 
 
 # ============================================================================
@@ -218,7 +218,8 @@ class Channel:
     def connect(self, x, y, net, side):
         target = self.track_y(net)
         for other_x, low, high, other_net, other_side in self.stubs:
-            if abs(other_x - x) < 0.8 and other_side != side and low < max(y, target) + 0.5 and high > min(y, target) - 0.5:
+            overlap = low < max(y, target) + 0.5 and high > min(y, target) - 0.5
+            if abs(other_x - x) < 0.8 and other_side != side and overlap:
                 raise ValueError(f"stub of {net} at {x:.2f} meets {other_net}")
         self.stubs.append((x, min(y, target), max(y, target), net, side))
         self.d.wire("m1", x, y, x, target)
