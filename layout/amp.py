@@ -173,6 +173,11 @@ class Drawing:
             ends.append((centre, w + BRIDGE[1] + 0.3, net))
         gate_x = (gates[0][0] + gates[0][1]) / 2
         gate_y = w + (BRIDGE[0] + BRIDGE[1]) / 2
+        if min(lengths) < 0.9:
+            # Short gates leave no room for the gate's stub between the
+            # contact columns, so the strap runs on past the strip's end.
+            gate_x = at + 0.45
+            self.box("poly", gates[-1][1], w + BRIDGE[0], at + 0.7, w + BRIDGE[1])
         self.poly_contact(gate_x, gate_y)
         self.box("m1", gate_x - 0.15, gate_y, gate_x + 0.15, w + BRIDGE[1] + 0.3)
         ends.append((gate_x, w + BRIDGE[1] + 0.3, "gate"))
@@ -194,7 +199,7 @@ class Drawing:
                          tap_x - 0.125, -TAP_GAP - 0.125, -TAP_GAP + 0.125, 0.125)
                 bottom = -TAP_GAP - 0.9
         if kind == "p":
-            self.box("nwell", left - 0.4, bottom, at + 0.9, w + 0.4)
+            self.box("nwell", left - 0.4, bottom, at + 1.1, w + 0.4)
         terminals = [(*self.to_global(px, py), net) for px, py, net in ends]
         self.place(0, 0)
         return {"terminals": terminals, "length": at}
@@ -248,22 +253,17 @@ NMOS_ROW = [
     ("XMR",  ["ibn_amp", None, "fgate"],      [13, 13],         0.42, "fbias"),
     ("XMNB", ["fbias", "ibn_aux"],            [2],              2.0,  "fbias"),
     ("XMND", ["nbias", "vss"],                [2],              2.0,  "nbias"),
-    ("XMNX", ["xrep", None, "vss"],           [17, 8],          0.42, "xrep"),
-    ("XMK",  ["gref", None, None, "vss"],     [17, 17, 17],     0.42, "nbias"),
     ("XMQP", ["pgate", None, "vss"],          [17, 17],         0.42, "nbias"),
     ("XMQD", ["pgate", "vss"],                [1],              1.0,  "pgate"),
 ]
 PMOS_ROW = [
     ("XMB",  ["fbias", None, None, None, "vdd"], [17, 17, 17, 17], 0.42, "ibn_aux"),
     ("XMC",  ["nbias", None, None, None, "vdd"], [17, 17, 17, 17], 0.42, "ibn_aux"),
-    ("XMS",  ["xrep", None, None, None, "vdd"],  [17, 17, 17, 17], 0.42, "ibn_aux"),
+    ("XMGT", ["rfs", None, None, None, "vdd"],   [17, 17, 17, 17], 0.42, "ibn_aux"),
     ("XMA",  ["ibn_aux", "vdd"],                 [20],             1.0,  "ibn_aux"),
     ("XMCG", ["vdd", "vdd"],                     [20],             20.0, "fgate"),
 ]
-# XMRP0 and XMRP1 as four fingers of half their width, in their own well on xrep
-REPLICA = ("XMRP", ["xrep", "gref", "xrep", "gref", "xrep"], [1, 1, 1, 1], 16.0, "gref")
-
-TRACKS = ["vss", "ibn_amp", "fgate", "fbias", "ibn_aux", "nbias", "xrep", "gref", "pgate", "ps", "vdd"]
+TRACKS = ["vss", "ibn_amp", "fgate", "fbias", "ibn_aux", "nbias", "rfs", "pgate", "ps", "vdd"]
 ROW_Y  = 100.0
 STUB   = BRIDGE[1] + 0.3
 
@@ -391,23 +391,25 @@ def draw_top_source(d, channel, x0, bottom):
 # Ci/Cf array
 # ============================================================================
 
-# 6 by 6 common-centroid core inside a ring of dummies, rows from the bottom
+# 6 by 6 common-centroid core inside a ring of dummies, rows from the bottom.
+# M and G are the T-network units on x (XCBB to rfm, XCRH to rfg).
 CORE = [
     "CCCCCC",
     "CCCCCC",
-    "CCFDCC",
-    "CCDFCC",
+    "CCMGCC",
+    "CCGMCC",
     "CCCCCC",
     "CCCCCC",
 ]
 ARRAY     = 8
-CAP_PITCH = 11.0
+CAP_PITCH = 11.5
 CAP_SIDE  = 7.07
 CAP_AT    = 1.0                                  # capm corner inside its pitch box
-LINE_AT   = {"C": 0.5, "F": 1.1, "D": 1.7}       # bottom-plate m2 lines, from the plate's right edge
-SPINE_AT  = 2.75                                 # X spine in the same gap
-X_BAR_Y   = 10.03                                # between the first two rows
-BUS_Y     = {"D": -1.5, "C": -2.5, "F": -2.5}    # vss and in buses on m1; Cf lines go on down
+LINE_AT   = {"C": 0.45, "M": 1.05, "G": 1.65, "D": 2.25}   # bottom-plate m2 lines, from the plate's right edge
+LINE_NET  = {"M": "rfm", "G": "rfg"}             # lines that go on down to the Rf channel
+SPINE_AT  = 3.3                                  # X spine in the same gap
+X_BAR_Y   = 10.28                                # between the first two rows
+BUS_Y     = {"D": -1.5, "C": -2.5}               # vss and in buses on m1
 
 
 def unit_kind(col, row):
@@ -442,7 +444,7 @@ def draw_array(d):
             lines.setdefault((col, kind), []).append(middle)
             if kind == "D":
                 # A dummy's plates are shorted to each other and to vss, so that LVS drops it.
-                short = edge + 1.1
+                short = edge + 0.5
                 d.square("via3", short, middle, 0.2)
                 d.box("m4", x + CAP_SIDE - 0.3, middle - 0.4, short + 0.25, middle + 0.4)
             else:
@@ -450,13 +452,13 @@ def draw_array(d):
                 d.box("m4", spine, middle - 0.5, x + 0.5, middle + 0.5)
 
     # bottom-plate lines down to their buses
-    fb_lines, ends = [], {}
+    network, ends = [], {}
     for (col, kind), ys in lines.items():
         line = col * CAP_PITCH + CAP_AT + CAP_SIDE + 0.2 + LINE_AT[kind]
-        d.wire("m2", line, BUS_Y[kind], line, max(ys))
-        if kind == "F":
-            fb_lines.append(line)
+        if kind in LINE_NET:
+            network.append((line, LINE_NET[kind], max(ys)))
             continue
+        d.wire("m2", line, BUS_Y[kind], line, max(ys))
         d.via(line, BUS_Y[kind], "m1", "m2")
         ends[kind] = max(ends.get(kind, line), line)
     for kind in ("C", "D"):
@@ -467,7 +469,7 @@ def draw_array(d):
     spines = [col * CAP_PITCH + CAP_AT + CAP_SIDE + 0.2 + SPINE_AT for col in range(ARRAY - 2)]
     for x in spines:
         d.wire("m4", x, X_BAR_Y, x, top + 0.5, 0.5)
-    return {"spines": spines, "fb_lines": sorted(fb_lines), "vss_end": ends["D"]}
+    return {"spines": spines, "network": sorted(network), "vss_end": ends["D"]}
 
 
 # ============================================================================
@@ -560,41 +562,59 @@ def draw_inverter(d):
 
 # name, nets of the diffusion regions, gate lengths, width, gate net, kind, body
 RF_MOS = [
-    ("XMF",  ["x", "rfm", "fb"], [1, 1], 16.0, "rfg",   "p", "rfm"),
-    ("XMQR", ["rfg", "gref"],    [2],    0.42, "nbias", "n", "vss"),
+    # XMFA0 to XMFA5 (x) and XMFB0 to XMFB5 (fb) as fingers around rfm
+    ("XMF",  ["x", "rfm", "fb", "rfm"] * 3 + ["x"], [0.25] * 12, 8.0, "rfg", "p", "rfm"),
+    ("XMGF", ["vss", "rfs"],               [0.5],        2.0,  "rfm",   "p", "rfs"),
+    ("XMGM", ["rfr", "rfs"],               [0.5],        2.0,  "rfr",   "p", "rfs"),
+    ("XMGR", ["rfd", "rfr"],               [0.25],       8.0,  "rfd",   "p", "rfr"),
+    ("XMGS", ["rfd", None, None, "vss"],   [17, 17, 17], 0.42, "nbias", "n", "vss"),
+    ("XMGI", ["rfg", "rfd"],               [2],          0.42, "nbias", "n", "vss"),
+    ("XMGH", ["rfg", "vss"],               [1],          0.42, "hold",  "n", "vss"),
 ]
-# name, top plate, bottom plate, side
+# the fb side of the two T networks: name, top plate, bottom plate
 RF_MIM = [
-    ("XCBA", "fb",  "rfm", 5.0),
-    ("XCBB", "rfm", "vss", 5.0),
-    ("XCRG", "fb",  "rfg", 10.0),
-    ("XCRH", "rfg", "vss", 10.0),
+    ("XCBA0", "fb", "rfm"),
+    ("XCBA1", "fb", "rfm"),
+    ("XCRG0", "fb", "rfg"),
+    ("XCRG1", "fb", "rfg"),
 ]
-RF_TRACKS = ["x", "vss", "gref", "nbias", "rfg", "rfm", "fb"]
-RF_TOP    = -5.5      # fb track, which the Cf lines reach from above
-RF_X      = 34.0
+RF_TRACKS = ["x", "vss", "hold", "nbias", "rfd", "rfr", "rfs", "rfg", "rfm", "fb"]
+RF_TOP    = -5.5      # fb track
+RF_X      = 30.0
 
 
-def draw_rf_network(d):
-    """Below the array: a short channel, with the devices and MIMs hanging from it."""
+def draw_rf_network(d, drops):
+    """Below the array: a short channel, with the devices and MIMs hanging from it.
+
+    drops are m1 lines that come down onto the channel from above, as
+    (x, y, net); each device moves right until its stubs clear them.
+    """
     channel = Channel(d, RF_TOP - (len(RF_TRACKS) - 1) * TRACK, RF_TRACKS)
+    for x, y, net in drops:
+        channel.connect(x, y, net, "p")
     hang = channel.y - 0.9
     x = RF_X
     for name, nets, lengths, w, gate, kind, body in RF_MOS:
-        device = d.strip(x + TAP_GAP + 0.5, hang - w - STUB, w, nets, lengths, kind, body=body)
+        y = hang - w - STUB
+        while True:
+            trial = terminals_of(d, x + TAP_GAP + 0.5, y, w, nets, lengths, kind, False, body)
+            if all(channel.clear(tx, "n") for tx, _, _ in trial["terminals"]):
+                break
+            x += 0.5
+        device = d.strip(x + TAP_GAP + 0.5, y, w, nets, lengths, kind, body=body)
         for tx, ty, net in device["terminals"]:
             channel.connect(tx, ty, gate if net == "gate" else net, "n")
         x += TAP_GAP + 0.5 + device["length"] + 3.0
 
-    for name, top, bottom, side in RF_MIM:
-        base = hang - 0.5 - side
-        mim(d, x, base, side)
-        for tab_x, net, metal in ((x + 1.0, bottom, "m3"), (x + side - 1.0, top, "m4")):
+    for name, top, bottom in RF_MIM:
+        base = hang - 0.5 - CAP_SIDE
+        mim(d, x, base, CAP_SIDE)
+        for tab_x, net, metal in ((x + 1.0, bottom, "m3"), (x + CAP_SIDE - 1.0, top, "m4")):
             y = channel.track_y(net)
-            d.wire(metal, tab_x, base + side - 0.5, tab_x, y, 0.5)
+            d.wire(metal, tab_x, base + CAP_SIDE - 0.5, tab_x, y, 0.5)
             d.via(tab_x, y, "m2", metal)
             channel.extend(net, tab_x)
-        x += side + 3.0
+        x += CAP_SIDE + 3.0
     return channel
 
 
@@ -643,45 +663,45 @@ def draw(path):
     d.wire("m4", inverter["x"], X_BAR_Y, max(array["spines"]), X_BAR_Y, 0.6)
     d.label("m4", "x", inverter["x"], X_BAR_Y)
 
-    # Rf network: X down a spine, fb down the Cf lines, vss from the bus
-    rf = draw_rf_network(d)
-    spine = min(array["spines"], key=lambda x: abs(x - RF_X - 10.0))
+    # Rf network: X down a spine, rfm and rfg down their array lines, vss from
+    # the bus, and nbias and rfs from the bias channel past the NMOS row
+    nmos_end = draw_nmos_row(d, channel)
+    above = RF_TOP + 0.9
+    drops = []
+    for x, net, top in array["network"]:
+        d.wire("m2", x, above, x, top)
+        d.via(x, above, "m1", "m2")
+        drops.append((x, above, net))
+    drops.append((array["vss_end"] - 1.0, BUS_Y["D"], "vss"))
+    for offset, net in enumerate(("nbias", "rfs")):
+        x = max(nmos_end, ARRAY * CAP_PITCH) + 3.0 + offset
+        channel.connect(x, above, net, "n")
+        drops.append((x, above, net))
+    rf = draw_rf_network(d, drops)
+    spine = min(array["spines"], key=lambda x: abs(x - RF_X - 6.0))
     d.wire("m4", spine, X_BAR_Y, spine, rf.track_y("x"), 0.5)
     d.via(spine, rf.track_y("x"), "m2", "m4")
     rf.extend("x", spine)
-    for x in array["fb_lines"]:
-        d.wire("m2", x, BUS_Y["F"], x, rf.track_y("fb"))
-        rf.extend("fb", x)
-    vss_x = array["vss_end"] - 1.0
-    d.wire("m1", vss_x, BUS_Y["D"], vss_x, rf.track_y("vss"))
-    d.via(vss_x, rf.track_y("vss"), "m1", "m2")
-    rf.extend("vss", vss_x)
-
-    # bias rows, with gref and nbias dropped to the Rf channel past the NMOS row
-    nmos_end = draw_nmos_row(d, channel)
-    for offset, net in enumerate(("gref", "nbias")):
-        x = nmos_end + 1.0 + offset
-        channel.connect(x, rf.track_y(net), net, "n")
-        d.via(x, rf.track_y(net), "m1", "m2")
-        rf.extend(net, x)
     rf.draw()
+
     pmos_end = draw_pmos_row(d, channel, pmos_top)
     column_x = pmos_end + 1.5
     column_right, column_top = draw_top_source(d, channel, column_x, pmos_top + 0.6)
-    d.box("nwell", -0.4, pmos_top + 0.7, column_right, pmos_top + max(row[3] for row in PMOS_ROW) + STUB + 1.6)
-    place_pmos(d, channel, column_right + 2.5, pmos_top, REPLICA, "xrep")
+    row_top = pmos_top + max(device[3] for device in PMOS_ROW) + STUB + 1.6
+    d.box("nwell", -0.4, pmos_top + 0.7, column_right, row_top)
     channel.draw()
 
     # ports
     for net in ("vdd", "vss", "ibn_amp", "ibn_aux"):
         d.label("m2", net, min(channel.reach[net]), channel.track_y(net))
     d.label("m1", "in", DECAP_X, BUS_Y["C"])
-    d.label("m2", "fb", array["fb_lines"][0], rf.track_y("fb"))
+    for net in ("fb", "hold"):
+        d.label("m2", net, min(rf.reach[net]), rf.track_y(net))
 
     # inner nets that benches may probe
-    for net in ("fgate", "fbias", "nbias", "xrep", "gref", "pgate"):
+    for net in ("fgate", "fbias", "nbias", "rfs", "pgate"):
         d.label("m2", net, min(channel.reach[net]), channel.track_y(net))
-    for net in ("rfg", "rfm"):
+    for net in ("rfg", "rfm", "rfr", "rfd"):
         d.label("m2", net, min(rf.reach[net]), rf.track_y(net))
 
     os.makedirs(os.path.dirname(path), exist_ok=True)
