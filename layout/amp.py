@@ -392,12 +392,13 @@ def draw_top_source(d, channel, x0, bottom):
 # ============================================================================
 
 # 6 by 6 common-centroid core inside a ring of dummies, rows from the bottom.
-# M and G are the T-network units on x (XCBB to rfm, XCRH to rfg).
+# The T-network units sit beside the Rf pair instead of in the centre, so
+# that rfm and rfg see no decoupling below them and no long lines.
 CORE = [
     "CCCCCC",
     "CCCCCC",
-    "CCMGCC",
-    "CCGMCC",
+    "CCDDCC",
+    "CCDDCC",
     "CCCCCC",
     "CCCCCC",
 ]
@@ -405,8 +406,7 @@ ARRAY     = 8
 CAP_PITCH = 11.5
 CAP_SIDE  = 7.07
 CAP_AT    = 1.0                                  # capm corner inside its pitch box
-LINE_AT   = {"C": 0.45, "M": 1.05, "G": 1.65, "D": 2.25}   # bottom-plate m2 lines, from the plate's right edge
-LINE_NET  = {"M": "rfm", "G": "rfg"}             # lines that go on down to the Rf channel
+LINE_AT   = {"C": 0.45, "D": 2.25}              # bottom-plate m2 lines, from the plate's right edge
 SPINE_AT  = 3.3                                  # X spine in the same gap
 X_BAR_Y   = 10.28                                # between the first two rows
 BUS_Y     = {"D": -1.5, "C": -2.5}               # vss and in buses on m1
@@ -452,12 +452,9 @@ def draw_array(d):
                 d.box("m4", spine, middle - 0.5, x + 0.5, middle + 0.5)
 
     # bottom-plate lines down to their buses
-    network, ends = [], {}
+    ends = {}
     for (col, kind), ys in lines.items():
         line = col * CAP_PITCH + CAP_AT + CAP_SIDE + 0.2 + LINE_AT[kind]
-        if kind in LINE_NET:
-            network.append((line, LINE_NET[kind], max(ys)))
-            continue
         d.wire("m2", line, BUS_Y[kind], line, max(ys))
         d.via(line, BUS_Y[kind], "m1", "m2")
         ends[kind] = max(ends.get(kind, line), line)
@@ -469,7 +466,7 @@ def draw_array(d):
     spines = [col * CAP_PITCH + CAP_AT + CAP_SIDE + 0.2 + SPINE_AT for col in range(ARRAY - 2)]
     for x in spines:
         d.wire("m4", x, X_BAR_Y, x, top + 0.5, 0.5)
-    return {"spines": spines, "network": sorted(network), "vss_end": ends["D"]}
+    return {"spines": spines, "vss_end": ends["D"]}
 
 
 # ============================================================================
@@ -560,23 +557,27 @@ def draw_inverter(d):
 # Rf network, right of the array
 # ============================================================================
 
-# name, nets of the diffusion regions, gate lengths, width, gate net, kind, body
-RF_MOS = [
+# Devices as name, nets of the diffusion regions, gate lengths, width, gate
+# net, kind, body; the two T networks' MIM units as name, top plate, bottom
+# plate. The units sit next to the pair and the rfg devices, to keep rfm and
+# rfg short.
+RF_ROW = [
     # XMFA0 to XMFA5 (x) and XMFB0 to XMFB5 (fb) as fingers around rfm
     ("XMF",  ["x", "rfm", "fb", "rfm"] * 3 + ["x"], [0.25] * 12, 8.0, "rfg", "p", "rfm"),
+    ("XCBB0", "x",  "rfm"),
+    ("XCBA0", "fb", "rfm"),
+    ("XCBB1", "x",  "rfm"),
+    ("XCBA1", "fb", "rfm"),
+    ("XCRH0", "x",  "rfg"),
+    ("XCRG0", "fb", "rfg"),
+    ("XCRH1", "x",  "rfg"),
+    ("XCRG1", "fb", "rfg"),
+    ("XMGH", ["rfg", "vss"],               [1],          0.42, "hold",  "n", "vss"),
+    ("XMGI", ["rfg", "rfd"],               [2],          0.42, "nbias", "n", "vss"),
     ("XMGF", ["vss", "rfs"],               [0.5],        2.0,  "rfm",   "p", "rfs"),
     ("XMGM", ["rfr", "rfs"],               [0.5],        2.0,  "rfr",   "p", "rfs"),
     ("XMGR", ["rfd", "rfr"],               [0.25],       8.0,  "rfd",   "p", "rfr"),
     ("XMGS", ["rfd", None, None, "vss"],   [17, 17, 17], 0.42, "nbias", "n", "vss"),
-    ("XMGI", ["rfg", "rfd"],               [2],          0.42, "nbias", "n", "vss"),
-    ("XMGH", ["rfg", "vss"],               [1],          0.42, "hold",  "n", "vss"),
-]
-# the fb side of the two T networks: name, top plate, bottom plate
-RF_MIM = [
-    ("XCBA0", "fb", "rfm"),
-    ("XCBA1", "fb", "rfm"),
-    ("XCRG0", "fb", "rfg"),
-    ("XCRG1", "fb", "rfg"),
 ]
 RF_TRACKS = ["x", "vss", "hold", "nbias", "rfd", "rfr", "rfs", "rfg", "rfm", "fb"]
 RF_TOP    = -5.5      # fb track
@@ -594,7 +595,20 @@ def draw_rf_network(d, drops):
         channel.connect(x, y, net, "p")
     hang = channel.y - 0.9
     x = RF_X
-    for name, nets, lengths, w, gate, kind, body in RF_MOS:
+    for entry in RF_ROW:
+        if len(entry) == 3:
+            name, top, bottom = entry
+            base = hang - 1.5 - CAP_SIDE
+            mim(d, x, base, CAP_SIDE)
+            for tab_x, net, metal in ((x + 1.0, bottom, "m3"), (x + CAP_SIDE - 1.0, top, "m4")):
+                y = channel.track_y(net)
+                d.wire(metal, tab_x, base + CAP_SIDE - 0.5, tab_x, y, 0.5)
+                d.via(tab_x, y, "m2", metal)
+                channel.extend(net, tab_x)
+            x += CAP_SIDE + 3.0
+            continue
+
+        name, nets, lengths, w, gate, kind, body = entry
         y = hang - w - STUB
         while True:
             trial = terminals_of(d, x + TAP_GAP + 0.5, y, w, nets, lengths, kind, False, body)
@@ -605,16 +619,6 @@ def draw_rf_network(d, drops):
         for tx, ty, net in device["terminals"]:
             channel.connect(tx, ty, gate if net == "gate" else net, "n")
         x += TAP_GAP + 0.5 + device["length"] + 3.0
-
-    for name, top, bottom in RF_MIM:
-        base = hang - 0.5 - CAP_SIDE
-        mim(d, x, base, CAP_SIDE)
-        for tab_x, net, metal in ((x + 1.0, bottom, "m3"), (x + CAP_SIDE - 1.0, top, "m4")):
-            y = channel.track_y(net)
-            d.wire(metal, tab_x, base + CAP_SIDE - 0.5, tab_x, y, 0.5)
-            d.via(tab_x, y, "m2", metal)
-            channel.extend(net, tab_x)
-        x += CAP_SIDE + 3.0
     return channel
 
 
@@ -663,16 +667,11 @@ def draw(path):
     d.wire("m4", inverter["x"], X_BAR_Y, max(array["spines"]), X_BAR_Y, 0.6)
     d.label("m4", "x", inverter["x"], X_BAR_Y)
 
-    # Rf network: X down a spine, rfm and rfg down their array lines, vss from
-    # the bus, and nbias and rfs from the bias channel past the NMOS row
+    # Rf network: X down a spine, vss from the bus, and nbias and rfs from the
+    # bias channel past the NMOS row
     nmos_end = draw_nmos_row(d, channel)
     above = RF_TOP + 0.9
-    drops = []
-    for x, net, top in array["network"]:
-        d.wire("m2", x, above, x, top)
-        d.via(x, above, "m1", "m2")
-        drops.append((x, above, net))
-    drops.append((array["vss_end"] - 1.0, BUS_Y["D"], "vss"))
+    drops = [(array["vss_end"] - 1.0, BUS_Y["D"], "vss")]
     for offset, net in enumerate(("nbias", "rfs")):
         x = max(nmos_end, ARRAY * CAP_PITCH) + 3.0 + offset
         channel.connect(x, above, net, "n")
