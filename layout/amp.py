@@ -103,15 +103,14 @@ class Drawing:
         self.box("m1", x - 0.15, centres[0] - 0.145, x + 0.15, centres[-1] + 0.145)
         return centres[0] - 0.145, centres[-1] + 0.145
 
-    def poly_contact(self, x, y, metal=True):
+    def poly_contact(self, x, y):
         self.square("licon", x, y, LICON)
         self.square("npc", x, y, 0.37)
         self.square("li", x, y, 0.33)
-        if metal:
-            self.square("mcon", x, y, 0.17)
-            self.square("m1", x, y, 0.30)
+        self.square("mcon", x, y, 0.17)
+        self.square("m1", x, y, 0.30)
 
-    def tap(self, x1, y1, x2, y2, kind, metal=True):
+    def tap(self, x1, y1, x2, y2, kind):
         """A tap strip with licons along it; kind "n" sits in an n-well."""
         self.box("tap", x1, y1, x2, y2)
         self.box("nsdm" if kind == "n" else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
@@ -123,11 +122,9 @@ class Drawing:
             x = (x1 + x2) / 2 + (offset if along else 0)
             y = (y1 + y2) / 2 + (0 if along else offset)
             self.square("licon", x, y, LICON)
-            if metal:
-                self.square("mcon", x, y, 0.17)
+            self.square("mcon", x, y, 0.17)
         self.box("li", x1, y1, x2, y2)
-        if metal:
-            self.box("m1", x1, y1, x2, y2)
+        self.box("m1", x1, y1, x2, y2)
 
     def ring(self, x1, y1, x2, y2, kind, width=0.5):
         """A closed tap ring whose inner edge is the given box."""
@@ -448,7 +445,7 @@ def draw_array(d):
                 d.square("via3", short, middle, 0.2)
                 d.box("m4", x + CAP_SIDE - 0.3, middle - 0.4, short + 0.25, middle + 0.4)
             else:
-                spine = x - CAP_AT - CAP_PITCH + CAP_AT + CAP_SIDE + 0.2 + SPINE_AT
+                spine = x - CAP_PITCH + CAP_SIDE + 0.2 + SPINE_AT
                 d.box("m4", spine, middle - 0.5, x + 0.5, middle + 0.5)
 
     # bottom-plate lines down to their buses
