@@ -216,19 +216,25 @@ XCI31 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 * between x and fb at the carrier by equal MIMs to both sides, so that
 * neither device takes most of the swing, and the lower one goes to x rather
 * than vss to keep that balance while the amplifier clips.
-* 6 units each side, short so that the gate can sit well above vss
+* Nine units each side, short so that the gate can sit well above vss.
 XMFA0  x  rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFA1  x  rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFA2  x  rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFA3  x  rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFA4  x  rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFA5  x  rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFA6  x  rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFA7  x  rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFA8  x  rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFB0  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFB1  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFB2  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFB3  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFB4  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFB5  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFB6  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFB7  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFB8  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Cf is split into two equal T networks around the pair, two units on each
 * arm: x and fb to rfm, which keeps rfm halfway between them at the carrier,
@@ -243,28 +249,30 @@ XCRH1 x   rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XCRG0 fb  rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XCRG1 fb  rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
-* The gate is set against rfm by PMOS devices whose wells sit on their
-* sources. XMGF follows rfm up one source-gate drop, and XMGM, its twin,
-* comes back down at 1/60 of its current, which leaves rfr about 0.14 V above
-* rfm. XMGR, one pair unit, then drops to rfd at the sink's current, so the
-* pair runs at a fixed fraction of XMGR's current density at every corner.
+* The gate is set against rfm by pair units whose wells sit on their sources.
+* XMGF follows rfm up one source-gate drop, and XMGM comes back down at 1/60
+* of its current, which leaves rfr about 0.14 V above rfm. XMGR then drops to
+* rfd at the sink's current, so the pair runs at a fixed fraction of XMGR's
+* current density at every corner. Every device of the chain is the pair's
+* own unit because another width or length has another subthreshold slope,
+* and the gate then misses by a factor of 3 or more at ss and ff.
 * XMGI keeps the chain's capacitance off rfg, whose swing comes from the T
 * network and must match rfm's closely.
 XMGT0 rfs ibn_aux mg1 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, about 6 nA
 XMGT1 mg1 ibn_aux mg2 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMGT2 mg2 ibn_aux mg3 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMGT3 mg3 ibn_aux vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMGF  vss rfm rfs rfs      sky130_fd_pr__pfet_01v8 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, small to keep its overlap off rfm
-XMGM  rfr rfr rfs rfs      sky130_fd_pr__pfet_01v8 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMGF, at the sink's current
+XMGF  vss rfm rfs rfs      sky130_fd_pr__pfet_01v8 w=8    l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, one pair unit
+XMGM  rfr rfr rfs rfs      sky130_fd_pr__pfet_01v8 w=8    l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMGF, at the sink's current
 XMGR  rfd rfd rfr rfr      sky130_fd_pr__pfet_01v8 w=8    l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gate drop, one pair unit
 XMGS0 rfd nbias mg4 vss    sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three in series, about 0.1 nA sink
 XMGS1 mg4 nbias mg5 vss    sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMGS2 mg5 nbias vss vss    sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMGI  rfg nbias rfd vss    sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ isolation, keeps the chain's capacitance off rfg
+XMGI  rfg rfm rfd vss      sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ isolation, gate on rfm so that it conducts at every corner
 
 * While hold is asserted rfg sits at vss and the pair conducts freely, so that
 * x reaches its operating point in well under a millisecond.
-XMGH  rfg hold vss vss     sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up pull-down
+XMGH  rfg hold vss vss     sky130_fd_pr__nfet_01v8 w=0.42 l=8  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up pull-down, long to leak little at ff
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -11,7 +11,7 @@ import sys
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-RF_UNITS = 6
+RF_UNITS = 9
 
 GROUPS = {
     "top source": [f"XMT{index:<2d} mtc fgate vdd vdd {PFET} w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58"
