@@ -559,8 +559,8 @@ def draw_inverter(d):
 # plate. The units sit next to the pair and the rfg devices, to keep rfm and
 # rfg short.
 RF_ROW = [
-    # XMFA0 to XMFA5 (x) and XMFB0 to XMFB5 (fb) as fingers around rfm
-    ("XMF",  ["x", "rfm", "fb", "rfm"] * 3 + ["x"], [0.25] * 12, 8.0, "rfg", "p", "rfm"),
+    # XMFA0 to XMFA8 (x) and XMFB0 to XMFB8 (fb) as fingers around rfm
+    ("XMF",  ["x", "rfm", "fb", "rfm"] * 4 + ["x", "rfm", "fb"], [0.25] * 18, 8.0, "rfg", "p", "rfm"),
     ("XCBB0", "x",  "rfm"),
     ("XCBA0", "fb", "rfm"),
     ("XCBB1", "x",  "rfm"),
@@ -569,10 +569,10 @@ RF_ROW = [
     ("XCRG0", "fb", "rfg"),
     ("XCRH1", "x",  "rfg"),
     ("XCRG1", "fb", "rfg"),
-    ("XMGH", ["rfg", "vss"],               [1],          0.42, "hold",  "n", "vss"),
-    ("XMGI", ["rfg", "rfd"],               [2],          0.42, "nbias", "n", "vss"),
-    ("XMGF", ["vss", "rfs"],               [0.5],        2.0,  "rfm",   "p", "rfs"),
-    ("XMGM", ["rfr", "rfs"],               [0.5],        2.0,  "rfr",   "p", "rfs"),
+    ("XMGH", ["rfg", "vss"],               [8],          0.42, "hold",  "n", "vss"),
+    ("XMGI", ["rfg", "rfd"],               [1],          0.42, "rfm",   "n", "vss"),
+    ("XMGF", ["vss", "rfs"],               [0.25],       8.0,  "rfm",   "p", "rfs"),
+    ("XMGM", ["rfr", "rfs"],               [0.25],       8.0,  "rfr",   "p", "rfs"),
     ("XMGR", ["rfd", "rfr"],               [0.25],       8.0,  "rfd",   "p", "rfr"),
     ("XMGS", ["rfd", None, None, "vss"],   [17, 17, 17], 0.42, "nbias", "n", "vss"),
 ]
