@@ -36,7 +36,9 @@ xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep detector
 .control
 set num_threads=1
 save v(lf_in) v(amp_out)
-tran 80n 4.2m 0 80n
+* 20 ns: at 80 ns the rectification on the gigaohm pair was not resolved, and
+* the figure read 1.49 mV at tt_1v80_27c against 0.76 mV at 20 ns and 0.72 at 10 ns.
+tran 20n 4.2m 0 20n
 
 * averages over whole carrier cycles (50 cycles each)
 meas tran out_before avg v(amp_out) from=0.5m  to=0.9m

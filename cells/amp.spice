@@ -236,18 +236,22 @@ XMFB6  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.5
 XMFB7  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFB8  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Cf is split into two equal T networks around the pair, two units on each
-* arm: x and fb to rfm, which keeps rfm halfway between them at the carrier,
-* and x and fb to rfg, which gives the gate the same swing. Each T adds
-* 100 fF from x to fb, so the feedback capacitance is 200 fF and A0 = 16.
+* Cf is one T network around the pair, four units on each arm from x and fb
+* to rfm, which holds rfm halfway between them at the carrier and gives
+* 200 fF from x to fb, so A0 = 16. The gate takes its swing from rfm alone,
+* so that no charge for the gate's swing passes through x.
 XCBB0 x   rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XCBB1 x   rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCBB2 x   rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCBB3 x   rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XCBA0 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XCBA1 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCRH0 x   rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCRH1 x   rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCRG0 fb  rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCRG1 fb  rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCBA2 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCBA3 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCRM0 rfm rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 400 fF gate coupling, large against the chain and the pair's gates
+XCRM1 rfm rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCRM2 rfm rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCRM3 rfm rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * The gate is set against rfm by pair units whose wells sit on their sources.
 * XMGF follows rfm up one source-gate drop, and XMGM comes back down at 1/60
@@ -256,8 +260,8 @@ XCRG1 fb  rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 * current density at every corner. Every device of the chain is the pair's
 * own unit because another width or length has another subthreshold slope,
 * and the gate then misses by a factor of 3 or more at ss and ff.
-* XMGI keeps the chain's capacitance off rfg, whose swing comes from the T
-* network and must match rfm's closely.
+* XMGI keeps the chain's capacitance off rfg, whose swing comes from rfm
+* through XCRM and must match rfm's closely.
 XMGT0 rfs ibn_aux mg1 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, about 6 nA
 XMGT1 mg1 ibn_aux mg2 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMGT2 mg2 ibn_aux mg3 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
