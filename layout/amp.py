@@ -555,20 +555,24 @@ def draw_inverter(d):
 # ============================================================================
 
 # Devices as name, nets of the diffusion regions, gate lengths, width, gate
-# net, kind, body; the two T networks' MIM units as name, top plate, bottom
-# plate. The units sit next to the pair and the rfg devices, to keep rfm and
-# rfg short.
+# net, kind, body; the T network's and the gate coupling's MIM units as name,
+# top plate, bottom plate. The units sit next to the pair and the rfg
+# devices, to keep rfm and rfg short.
 RF_ROW = [
     # XMFA0 to XMFA8 (x) and XMFB0 to XMFB8 (fb) as fingers around rfm
     ("XMF",  ["x", "rfm", "fb", "rfm"] * 4 + ["x", "rfm", "fb"], [0.25] * 18, 8.0, "rfg", "p", "rfm"),
-    ("XCBB0", "x",  "rfm"),
-    ("XCBA0", "fb", "rfm"),
-    ("XCBB1", "x",  "rfm"),
-    ("XCBA1", "fb", "rfm"),
-    ("XCRH0", "x",  "rfg"),
-    ("XCRG0", "fb", "rfg"),
-    ("XCRH1", "x",  "rfg"),
-    ("XCRG1", "fb", "rfg"),
+    ("XCBB0", "x",   "rfm"),
+    ("XCBA0", "fb",  "rfm"),
+    ("XCBB1", "x",   "rfm"),
+    ("XCBA1", "fb",  "rfm"),
+    ("XCRM0", "rfm", "rfg"),
+    ("XCRM1", "rfm", "rfg"),
+    ("XCBB2", "x",   "rfm"),
+    ("XCBA2", "fb",  "rfm"),
+    ("XCBB3", "x",   "rfm"),
+    ("XCBA3", "fb",  "rfm"),
+    ("XCRM2", "rfm", "rfg"),
+    ("XCRM3", "rfm", "rfg"),
     ("XMGH", ["rfg", "vss"],               [8],          0.42, "hold",  "n", "vss"),
     ("XMGI", ["rfg", "rfd"],               [1],          0.42, "rfm",   "n", "vss"),
     ("XMGF", ["vss", "rfs"],               [0.25],       8.0,  "rfm",   "p", "rfs"),
