@@ -2,17 +2,18 @@
 # Makefile  tests, sign-off and the main receiver run
 # ============================================================================
 
-PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNER  ?= tt_1v80_27c
-JOBS    ?= 4
+PYTHON        ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER        ?= tt_1v80_27c
+JOBS          ?= 4
 
-.PHONY: test unit signoff chain sim pattern crossings
+.PHONY: test unit signoff chain sim pattern layout layout-png crossings
 
 # ----------------------------------------------------------------------------
 # What CI runs
 # ----------------------------------------------------------------------------
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q
@@ -46,11 +47,20 @@ pattern:
 	$(PYTHON) -m rouself pattern-spice > benches/pattern.spice
 
 # ----------------------------------------------------------------------------
+# Amplifier layout
+# ----------------------------------------------------------------------------
+layout:
+	$(LAYOUT_PYTHON) layout/amp.py build/layout/amp.gds
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/amp.gds doc/amp_layout.png
+
+# ----------------------------------------------------------------------------
 # Crossings, outside CI
 # ----------------------------------------------------------------------------
 # signoff run exits non-zero while a crossing misses a row; the record is
 # written either way and keeps the failures.
-crossings:
+crossings: layout
 	$(PYTHON) scripts/crossings_config.py
 	-signoff run -j $(JOBS) crossings/crossings.toml
 	$(PYTHON) scripts/crossings_record.py build/signoff/crossings \
