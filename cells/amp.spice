@@ -213,7 +213,7 @@ XCI31 x in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 * Rf, anti-series PMOS pair
 * ----------------------------------------------------------------------------
 * Wells and gate are referred to the middle node rfm. rfm is held halfway
-* between x and fb at the carrier by equal MIMs to both sides, so that
+* between x and fb at the carrier by MIMs to both sides, so that
 * neither device takes most of the swing, and the lower one goes to x rather
 * than vss to keep that balance while the amplifier clips.
 * Nine units each side, short so that the gate can sit well above vss.
@@ -237,17 +237,22 @@ XMFB7  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.5
 XMFB8  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Cf is one T network around the pair, four units on each arm from x and fb
-* to rfm, which holds rfm halfway between them at the carrier and gives
-* 200 fF from x to fb, so A0 = 16. The gate takes its swing from rfm alone,
-* so that no charge for the gate's swing passes through x.
-XCBB0 x   rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCBB1 x   rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCBB2 x   rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCBB3 x   rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCBA0 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCBA1 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCBA2 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCBA3 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* to rfm, about 209 fF from x to fb, so A0 = 16. rfm must sit halfway between
+* x and fb at the carrier or the pair rectifies it. The pair's shared n-well
+* puts about 48 fF from rfm to vss (extraction; the MOS model leaves the
+* well out), so the fb arm is larger than the x arm: by 80 fF, the well and
+* rfm's load through rfg, a figure set by sweeping the arms on the extracted
+* netlist (design notes, Layout).
+* The gate takes its swing from rfm alone, so that no charge for the gate's
+* swing passes through x.
+XCBB0 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72 $ 95 fF each, x arm 382 fF
+XCBB1 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72
+XCBB2 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72
+XCBB3 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72
+XCBA0 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.41 l=7.41 $ 115 fF each, fb arm 462 fF, 80 fF above the x arm
+XCBA1 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.41 l=7.41
+XCBA2 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.41 l=7.41
+XCBA3 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.41 l=7.41
 XCRM0 rfm rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 400 fF gate coupling, large against the chain and the pair's gates
 XCRM1 rfm rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XCRM2 rfm rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07

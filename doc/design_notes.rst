@@ -160,6 +160,16 @@ named.
   slowly after hold that startup_settle reached 60 ms at ss_1v62_0c. The
   isolation device is now gated by the middle node.
 
+2.13 Gate's T network made x carry the gate's swing
+  With the gate's carrier taken from a T network on x and fb, the charge for
+  the gate's swing passed through x, and the burst moved amp_out 1.95, 1.49
+  and 1.41 mV at ss_1v62_0c, tt_1v80_27c and ff_1v98_70c (``amp_burst`` on
+  b66e268, 80 ns step). Holding rfg an ideal 0.274 V below rfm gave 3.45 mV
+  at tt, so the level shift was not the cause. Four units from rfm to rfg
+  now give the gate its carrier and the T on x and fb carries Cf alone:
+  0.26, 0.23 and 0.34 mV at tt, ss and ff on the schematic of b53b943
+  (20 ns step).
+
 3 Bias and comparator
 =====================
 
@@ -230,6 +240,11 @@ named.
   tt_1v80_27c the threshold was 1.322 mV with 160 ns and 1.314 mV with 80 ns,
   with the same code (16), in 229 s against 408 s.
 
+4.2 Burst bench's time step
+  At an 80 ns step ``amp_burst`` did not resolve the rectification of the
+  gigaohm pair: 1.49 mV at tt_1v80_27c against 0.76 mV at 20 ns and 0.72 mV
+  at 10 ns on the same circuit. The bench runs at 20 ns.
+
 5 Layout
 ========
 
@@ -262,5 +277,24 @@ named.
   The four T-network units with x on top were first placed in the centre of
   the Ci array, where the capacitance of rfm and rfg to vss, ps and in moved
   amp_out 1.49 mV under the burst at tt_1v80_27c (extracted, ``amp_burst``).
-  They now sit beside the Rf pair, which gave 0.73 mV, at 0.15 dB of gain at
+  They now sit beside the Rf pair, which gave 0.73 mV for the circuit of
+  that commit (gate coupled through its own T), at 0.15 dB of gain at
   ff_1v98_70c.
+
+5.7 Pair's n-well unbalanced the middle node
+  The drawing of the b53b943 circuit (d7cda0d) moved amp_out 1.59 mV under
+  the burst at tt_1v80_27c (extracted, ``amp_burst``, 20 ns step), against
+  0.26 mV on the schematic. Extraction put 48 fF from rfm to vss, mostly the
+  pair's shared n-well, which the MOS model leaves out, so rfm sat below the
+  midpoint of x and fb (the risk that the design review's R18 names). Ideal
+  capacitors added from fb to rfm on the extracted netlist gave 1.01, 0.62,
+  0.45 and 0.39 mV for 20, 40, 60 and 80 fF. The fb arm's units are now
+  7.41 um (115 fF) and the x arm's 6.72 um (95 fF), 80 fF apart at nearly
+  the same series value: 0.67, 0.60 and 0.31 mV at tt_1v80_27c, ss_1v62_0c
+  and ff_1v98_70c (extracted, ``amp_burst`` through ``signoff sim`` on the
+  commit that adds this note), with the extracted gain at ff_1v98_70c at
+  21.46 dB (``signoff run`` of the amplifier's configuration, same commit).
+  The rest is a tail after the burst, while rfm's DC, which rises about
+  5 mV under the carrier, returns over about 1 ms. The schematic alone now
+  reads 1.43 mV at tt_1v80_27c (run by hand with these sizes), since it
+  lacks the well: the amplifier's rows are signed on the extracted netlist.

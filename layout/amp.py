@@ -556,23 +556,27 @@ def draw_inverter(d):
 
 # Devices as name, nets of the diffusion regions, gate lengths, width, gate
 # net, kind, body; the T network's and the gate coupling's MIM units as name,
-# top plate, bottom plate. The units sit next to the pair and the rfg
-# devices, to keep rfm and rfg short.
+# top plate, bottom plate, side. The units sit next to the pair and the rfg
+# devices, to keep rfm and rfg short. The fb arm's units are larger than the
+# x arm's by about the pair's n-well capacitance to vss, so that rfm stays
+# halfway between x and fb at the carrier (cells/amp.spice gives the sizes).
+ARM_X  = 6.72
+ARM_FB = 7.41
 RF_ROW = [
     # XMFA0 to XMFA8 (x) and XMFB0 to XMFB8 (fb) as fingers around rfm
     ("XMF",  ["x", "rfm", "fb", "rfm"] * 4 + ["x", "rfm", "fb"], [0.25] * 18, 8.0, "rfg", "p", "rfm"),
-    ("XCBB0", "x",   "rfm"),
-    ("XCBA0", "fb",  "rfm"),
-    ("XCBB1", "x",   "rfm"),
-    ("XCBA1", "fb",  "rfm"),
-    ("XCRM0", "rfm", "rfg"),
-    ("XCRM1", "rfm", "rfg"),
-    ("XCBB2", "x",   "rfm"),
-    ("XCBA2", "fb",  "rfm"),
-    ("XCBB3", "x",   "rfm"),
-    ("XCBA3", "fb",  "rfm"),
-    ("XCRM2", "rfm", "rfg"),
-    ("XCRM3", "rfm", "rfg"),
+    ("XCBB0", "x",   "rfm", ARM_X),
+    ("XCBA0", "fb",  "rfm", ARM_FB),
+    ("XCBB1", "x",   "rfm", ARM_X),
+    ("XCBA1", "fb",  "rfm", ARM_FB),
+    ("XCRM0", "rfm", "rfg", CAP_SIDE),
+    ("XCRM1", "rfm", "rfg", CAP_SIDE),
+    ("XCBB2", "x",   "rfm", ARM_X),
+    ("XCBA2", "fb",  "rfm", ARM_FB),
+    ("XCBB3", "x",   "rfm", ARM_X),
+    ("XCBA3", "fb",  "rfm", ARM_FB),
+    ("XCRM2", "rfm", "rfg", CAP_SIDE),
+    ("XCRM3", "rfm", "rfg", CAP_SIDE),
     ("XMGH", ["rfg", "vss"],               [8],          0.42, "hold",  "n", "vss"),
     ("XMGI", ["rfg", "rfd"],               [1],          0.42, "rfm",   "n", "vss"),
     ("XMGF", ["vss", "rfs"],               [0.25],       8.0,  "rfm",   "p", "rfs"),
@@ -597,16 +601,16 @@ def draw_rf_network(d, drops):
     hang = channel.y - 0.9
     x = RF_X
     for entry in RF_ROW:
-        if len(entry) == 3:
-            name, top, bottom = entry
-            base = hang - 1.5 - CAP_SIDE
-            mim(d, x, base, CAP_SIDE)
-            for tab_x, net, metal in ((x + 1.0, bottom, "m3"), (x + CAP_SIDE - 1.0, top, "m4")):
+        if len(entry) == 4:
+            name, top, bottom, side = entry
+            base = hang - 1.5 - side
+            mim(d, x, base, side)
+            for tab_x, net, metal in ((x + 1.0, bottom, "m3"), (x + side - 1.0, top, "m4")):
                 y = channel.track_y(net)
-                d.wire(metal, tab_x, base + CAP_SIDE - 0.5, tab_x, y, 0.5)
+                d.wire(metal, tab_x, base + side - 0.5, tab_x, y, 0.5)
                 d.via(tab_x, y, "m2", metal)
                 channel.extend(net, tab_x)
-            x += CAP_SIDE + 3.0
+            x += side + 3.0
             continue
 
         name, nets, lengths, w, gate, kind, body = entry
