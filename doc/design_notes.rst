@@ -69,8 +69,12 @@ named.
 1.10 Small replica hold kicked by the trim switches
   With a 1.2 pF replica hold the trim switches' charge sharing moved det_rep
   56 mV when the code changed, and data toggled in the ``startup`` bench at
-  ss_1v62_0c. A larger hold on both branches is needed, since the branches
-  must match.
+  ss_1v62_0c. Holds of 3.5 and 5 pF on both branches, with the trim switches
+  moved off the hold node, trimmed to code 26 instead of 25 and took
+  threshold_offset_low to 0.96 and 0.94 mV (limit 1.0 mV). That row has
+  little room at any hold: its threshold spreads 0.3 to 0.5 mV from 0 to
+  70 C, and one code step is 0.32 mV. The 10 pF holds stay, and the release
+  rows that they miss stay listed in signoff/pending with these attempts.
 
 1.11 Small hold cut the detection gain
   With a 1.2 pF main hold threshold_offset_low fell from 1.20 mV to 0.59 mV
