@@ -5,6 +5,8 @@
 
 import argparse
 import csv
+import glob
+import os
 import re
 import sys
 import tomllib
@@ -52,7 +54,33 @@ def worst(row, values):
     return min(values, key=margin)
 
 
+EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic\s*$")
+
+
+def extracted_cells(spec_folder, bench):
+    """Cells that the bench's runs took from an extraction, read off the
+    header lines of the cells.spice that signoff wrote into each run folder.
+    signoff's values file labels a row of a kind-models configuration
+    'schematic' even when a cell with a layout key was simulated extracted."""
+    cells = set()
+    for path in glob.glob(os.path.join(spec_folder, bench, "*", "cells.spice")):
+        with open(path) as source:
+            for line in source:
+                match = EXTRACTED.match(line)
+                if match:
+                    cells.add(match.group(1))
+    return cells
+
+
+def netlist_text(labels, extracted):
+    if not extracted:
+        return ", ".join(sorted(labels)) or "none"
+    rest = sorted(label for label in labels if label != "schematic")
+    return ", ".join([" and ".join(sorted(extracted)) + " extracted, other cells schematic"] + rest)
+
+
 def table(rows, values_path, run_name, corners=CORNERS):
+    spec_folder = os.path.dirname(values_path)
     found = defaultdict(lambda: defaultdict(list))
     netlists = defaultdict(set)
     with open(values_path) as source:
@@ -82,7 +110,9 @@ def table(rows, values_path, run_name, corners=CORNERS):
             else:
                 cells.append(f"{worst(row, values):.4g}")
         stretch = " (stretch)" if row.get("stretch") else ""
-        netlist = ", ".join(sorted(netlists[row["name"]])) or "none"
+        bench = row.get("figure", "").split(".")[0]
+        extracted = extracted_cells(spec_folder, bench) if bench and netlists[row["name"]] else set()
+        netlist = netlist_text(netlists[row["name"]], extracted)
         lines.append(f"| {row['name']}{stretch} | {limit_text(row)} | {row.get('unit', '')} | "
                      + " | ".join(cells) + f" | {netlist} |")
     return "\n".join(lines)

@@ -73,6 +73,24 @@ def test_results_table_reads_a_values_file(tmp_path):
     assert "| power | at most 5 | uW | 2.5 | - | - | schematic |" in text
 
 
+def test_results_table_names_the_cells_that_ran_extracted(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "amp_burst_shift,tt_1v80_27c,0.67,mV,schematic\n"
+                      "power,tt_1v80_27c,2.34,uW,schematic\n")
+    run = tmp_path / "amp_burst" / "tt_1v80_27c"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* The cells of bench amp_burst\n* amp, extracted by Magic\n"
+                                     ".subckt amp a b\n.ends amp\n* bias\n")
+    rows = [{"name": "amp_burst_shift", "figure": "amp_burst.dc_shift_mv", "max": 1.0, "unit": "mV",
+             "corners": ["tt_1v80_27c"]},
+            {"name": "power", "figure": "power.power_uw", "max": 5.0, "unit": "uW",
+             "corners": ["tt_1v80_27c"]}]
+    text = results_table.table(rows, str(values), "a run")
+    assert "| 0.67 | - | - | amp extracted, other cells schematic |" in text
+    assert "| 2.34 | - | - | schematic |" in text
+
+
 def test_results_tell_crossing_corners_that_share_a_prefix():
     corners = ("ss_1v62_0c", "ss_1v62_0c_rclow", "ff_1v62_70c_rchigh")
     assert results_table.corner_of("ss_1v62_0c_rclow_sample_2", corners) == "ss_1v62_0c_rclow"
