@@ -302,3 +302,25 @@ named.
   5 mV under the carrier, returns over about 1 ms. The schematic alone now
   reads 1.43 mV at tt_1v80_27c (run by hand with these sizes), since it
   lacks the well: the amplifier's rows are signed on the extracted netlist.
+
+5.8 Drawn amplifier moved the offset part's trim code
+  With the amplifier extracted, the part with -3 mV on a comparator input
+  trimmed to code 26 instead of 25 and its threshold fell to 0.936 mV at
+  70 C (``threshold_offset_low``, CI run of 0182e62), under the 1.0 mV of its
+  row. A code step is 0.32 mV and this part's threshold moves 0.52 mV from 0
+  to 70 C, because the DAC's correction grows with absolute temperature while
+  the offset does not, so the row holds only where the part lands in the top
+  part of its step at 27 C. The holds tried for the release (design note
+  1.10) landed it the same way. Not fixed; the row is listed in
+  signoff/pending.
+
+5.9 Overload charged the Rf pair's middle node
+  Under a 100 mV burst the pair charges rfm to the peak of amp_out, about
+  290 mV above x at ss_1v62_0c, since a pair whose gate follows rfm conducts
+  exponentially when a terminal rises above rfm and saturates when it falls
+  below. rfm then discharges into x, and amp_out sat 196 mV below rest when
+  the 4 mV frame started 1 ms later, so no bit decoded
+  (``chain_bit_errors_overload``, CI run of 0182e62; 86 and 80 mV at
+  tt_1v80_27c and ff_1v98_70c, where the frame decoded). With equal T arms
+  on the extracted amplifier the offset was 430 mV (overload case run alone
+  at ss). Not fixed; the row is listed in signoff/pending.

@@ -38,7 +38,7 @@ the typical corner. Results name the run that made them (schematic, ngspice 45,
      - high
      - Odd-symmetric PMOS pseudo-resistor Rf.
      - ``amp_burst`` (row amp_burst_shift), and the ``chain`` bench's worst
-       pulse-width error at 4, 10 and 20 mV. ``amp_burst`` 0.54 mV at tt_1v80_27c: met; 4.29 mV at ss_1v62_0c and 6.43 mV at ff_1v98_70c in the CI run of commit 32383c3: not met, pending. Worst pulse-width error 86 us at 4 mV and 191 us at 10 mV at tt_1v80_27c: not met, pending. The frame still decodes without error at 4 and 10 mV.
+       pulse-width error at 4, 10 and 20 mV. ``amp_burst`` 0.54 mV at tt_1v80_27c: met; 4.29 mV at ss_1v62_0c and 6.43 mV at ff_1v98_70c in the CI run of commit 32383c3: not met, pending. Worst pulse-width error 86 us at 4 mV and 191 us at 10 mV at tt_1v80_27c: not met, pending. The frame still decodes without error at 4 and 10 mV. These are the first cut's figures; section 3 gives the repair (R12, R18) and the widths now (R13, R14).
    * - R3
      - The 50:1 mirror carries the reference branch's noise into the
        amplifier, 69 to 94 uV rms at lf_in.
@@ -137,3 +137,106 @@ Both held for the plan as written.
        and the part is rejected if data is high.
      - ``tests/test_trim.py::test_part_too_sensitive_at_code_zero_is_rejected``:
        passes.
+
+3 Findings on the first cut and the revised plan
+================================================
+
+The first cut was read against its CI run, and the revised plan against the
+specification, before the second step. Each finding below carries its fix and
+the run that covers it. Figures are at tt_1v80_27c, ss_1v62_0c and
+ff_1v98_70c in that order, from the CI run of commit 0182e62 (``signoff run
+signoff/rouself.toml``, the amplifier extracted from its layout) unless a run
+is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 26 33
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R12
+     - Rf's gate came from a replica level that missed the pair's middle node
+       by a corner-dependent amount, so the burst moved amp_out 0.54, 4.29
+       and 6.43 mV.
+     - high
+     - The gate is set against rfm by a chain of the pair's own units, with
+       an isolation device gated by rfm, and takes its carrier from rfm
+       through 400 fF (design notes 2.8 to 2.13).
+     - ``amp_burst`` (row amp_burst_shift): 0.263, 0.235 and 0.342 mV on the
+       schematic of b53b943; 0.675, 0.602 and 0.310 mV on the extracted amplifier: met.
+   * - R13
+     - The 10 nA sink slews the 10 pF hold at 1 mV/us, so the 20 mV frame
+       loses 4 bits.
+     - high
+     - Not fixed. Holds of 1, 1.2, 2.4, 3.5 and 5 pF, with and without an RC
+       before the comparator, each lost another row (design notes 1.8 to
+       1.11); the 10 pF holds stay.
+     - ``chain`` (rows chain_bit_errors_20mv, _50mv and _100mv): 4 of 16,
+       3 of 8 and 4 of 8 bits wrong at 20, 50 and 100 mV at every corner: not
+       met, listed in signoff/pending
+       with the attempts. The largest carrier that decodes at every corner is
+       10 mV (chain_bit_errors_10mv: 0 at every corner).
+   * - R14
+     - The tank alone stretches a high pulse by tau ln(A/Vth - 1), 97 us at
+       10 mV and 136 us at 20 mV, so two width rows are out of any
+       detector's reach.
+     - medium
+     - The rows chain_width_10mv and chain_width_20mv stay listed with this
+       analysis and the measured figure.
+     - ``chain``: chain_width_10mv 183.1, 165.6 and 228.7 us, chain_width_20mv without a value, since high chips merge;
+       chain_width_4mv 83.6, 65.9 and 100.1 us against 50 us: not met, listed with the
+       attempts of R13.
+   * - R15
+     - res_xhigh_po is silent in .noise, so a noise figure at the comparator
+       from .noise alone misses the gate resistors' 42 uV.
+     - medium
+     - The model adds the gate resistors' and hold nodes' kT/C by hand.
+     - Not covered yet: the model belongs to the third step and stands in
+       signoff/pending as model.
+   * - R16
+     - A gate referred to the middle node carries about 18.5 pA, so x would
+       take over 100 ms to reach its operating point at power-up.
+     - high
+     - XMGH pulls rfg to vss while the amplifier's hold is asserted.
+     - ``startup`` (row startup_settle): 22.9, 24.8 and 21.7 ms against 50 ms: met.
+   * - R17
+     - A gate 0.512 V below a 0.544 V middle node leaves its sink in triode.
+     - high
+     - Pair units of l = 0.25 um, which need less source-gate voltage (design
+       note 2.10).
+     - ``amp_dc`` (rows amp_rf_sink_headroom and amp_rf_time_constant): sink
+       Vds 272, 188 and 398 mV against 100 mV, Rf Cf 0.571, 0.599 and 0.318 ms within 0.2 to 1 ms:
+       met.
+   * - R18
+     - Extraction adds the pair's n-well to vss on rfm and unbalances it.
+     - high
+     - T arms of 382 and 462 fF, large against the well's 48 fF, with the fb
+       arm larger by 80 fF to offset it (design note 5.7).
+     - ``amp_burst`` on the extracted amplifier: 1.59 mV at tt before the
+       offset (d7cda0d), 0.675, 0.602 and 0.310 mV after: met. Gain on the extracted
+       amplifier 21.84, 21.97 and 21.46 dB (row amp_gain).
+   * - R19
+     - Above about 33 mV the amplifier clips and the middle node, balanced
+       to vss, pulls amp_out off for longer than three chips.
+     - medium
+     - The lower arm of the T goes to x; the chain bench adds frames at 50
+       and 100 mV and a 100 mV, 2 ms burst followed 1 ms later by the 4 mV
+       frame.
+     - ``chain`` (row chain_bit_errors_overload): 0, 8 and 0 bits wrong. At
+       ss_1v62_0c amp_out sits 196 mV below rest when the frame starts
+       (86 and 80 mV at tt and ff): under the burst the pair charges rfm to
+       the peak of amp_out, about 290 mV above x (the overload case run alone
+       at ss), and rfm then discharges into x. Not
+       met at ss, listed in signoff/pending with the two arm sizes tried. The
+       frames at 50 and 100 mV fail through R13.
+   * - R20
+     - An RC before the comparator and the comparator's own pole each delay
+       the release and spend the 4 mV width budget.
+     - medium
+     - The ripple is filtered once, by the hold and the comparator's pole;
+       the RC is gone.
+     - ``cmp_tran`` (row comparator_ripple): 0, 0 and 0 toggles: met.
+       chain_width_4mv is not met (R13).
