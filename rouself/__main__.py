@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -181,6 +182,18 @@ def _quiet_label(carrier_mv):
     return "0mv4" if abs(carrier_mv - 0.4) < 1e-9 else _label(carrier_mv)
 
 
+def netlist_words(netlist_path):
+    """'amp extracted' and the like, from the header lines that signoff writes
+    above each extracted cell in the netlist it supplies; 'schematic' if none."""
+    extracted = []
+    with open(netlist_path) as source:
+        for line in source:
+            match = re.match(r"^\* (\w+), extracted by Magic\s*$", line)
+            if match:
+                extracted.append(match.group(1))
+    return " and ".join(extracted) + " extracted" if extracted else "schematic"
+
+
 def _plot_chain(path, records, vdd):
     import matplotlib
     matplotlib.use("Agg")
@@ -197,7 +210,9 @@ def _plot_chain(path, records, vdd):
     axes[2].plot(times * 1e3, data, color="black")
     axes[2].set_ylabel("data (V)")
     axes[2].set_xlabel("time (ms)")
-    axes[0].set_title("4 mV peak frame at tt_1v80_27c, schematic")
+    corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+    axes[0].set_title(f"4 mV peak frame at {corner}, "
+                      f"{netlist_words(os.environ['SIGNOFF_NETLIST'])}")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 

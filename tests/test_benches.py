@@ -92,3 +92,12 @@ def test_offset_copy_refuses_a_macro_without_the_comparator(tmp_path):
     other.write_text(".subckt rouself a b\n.ends rouself\n")
     with pytest.raises(SimulationError):
         _offset_top(str(other), str(tmp_path), 3.0)
+
+
+def test_plot_title_names_the_extracted_cells(tmp_path):
+    from rouself.__main__ import netlist_words
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench chain\n* amp, extracted by Magic\n.subckt amp a\n.ends amp\n* bias\n")
+    assert netlist_words(str(netlist)) == "amp extracted"
+    netlist.write_text("* The cells of bench chain\n* bias\n")
+    assert netlist_words(str(netlist)) == "schematic"
