@@ -249,6 +249,20 @@ named.
   gigaohm pair: 1.49 mV at tt_1v80_27c against 0.76 mV at 20 ns and 0.72 mV
   at 10 ns on the same circuit. The bench runs at 20 ns.
 
+4.3 Comparator bench one port short after the merges
+  The amplifier's work added a hold_amp port to the bias cell, and the
+  comparator's DC bench, merged from the detector's work, still placed the
+  cell without it, so ``cmp_dc`` stopped with "Too few parameters for
+  subcircuit type bias" (first ``make crossings`` run). The bench now places
+  every port, and a scan of every bench's instances against the cells' port
+  counts found no other.
+
+4.4 Rows of the extracted amplifier labelled schematic
+  In the receiver's configuration signoff labels every figure 'schematic' in
+  its values file, also where the amplifier ran extracted. The results table
+  now reads the netlist of each bench's run folders, whose header names the
+  cells that Magic extracted.
+
 5 Layout
 ========
 
