@@ -8,7 +8,7 @@ CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER        ?= tt_1v80_27c
 JOBS          ?= 4
 
-.PHONY: test unit signoff chain sim pattern layout layout-png crossings
+.PHONY: test unit signoff chain sim pattern layout layout-png crossings mismatch mismatch-record
 
 # ----------------------------------------------------------------------------
 # What CI runs
@@ -65,3 +65,24 @@ crossings: layout
 	-signoff run -j $(JOBS) crossings/crossings.toml
 	$(PYTHON) scripts/crossings_record.py build/signoff/crossings \
 		"make crossings on commit $$(git rev-parse --short HEAD)"
+
+# ----------------------------------------------------------------------------
+# Offsets before and after trim, outside CI
+# ----------------------------------------------------------------------------
+# 100 mismatch samples of the block offsets, the nominal blocks at the three
+# temperatures, and the ten transistor samples of threshold_mismatch, then
+# the record that the model makes of them.
+MISMATCH_SAMPLES ?= 100
+
+mismatch: layout
+	signoff sim -j $(JOBS) --samples $(MISMATCH_SAMPLES) --corner tt_1v80_27c \
+		--out build/mismatch/offsets mismatch/mismatch.toml offsets
+	signoff sim -j $(JOBS) --samples 0 --corner tt_1v80_27c --at temp=0,27,70 \
+		--out build/mismatch/condition mismatch/mismatch.toml condition
+	signoff sim -j $(JOBS) --samples 10 --corner tt_1v80_27c \
+		--out build/mismatch/threshold signoff/rouself.toml threshold
+	$(MAKE) mismatch-record
+
+mismatch-record:
+	$(PYTHON) scripts/mismatch_record.py build/mismatch \
+		"make mismatch on commit $$(git rev-parse --short HEAD)"

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from . import manchester, trim
+from . import manchester, mismatch, model, model_runs, trim
 from .ngspice import SimulationError
 from .receiver import (BURST_LEVEL, BURST_S, BURST_START_S, OVERLOAD_FRAME_START_S,
                        PATTERN_START_S, SHORT_BITS, TRIM_TEMP, TRIM_VDD, Receiver,
@@ -58,11 +58,12 @@ def _report_time(receiver):
 # Threshold bench
 # ----------------------------------------------------------------------------
 
-def threshold(comparator_offset_mv=0.0):
+def _transistor_threshold(comparator_offset_mv=0.0):
+    """Trim search at 27 C and 1.8 V, then the threshold at the corner with the code held."""
     receiver, temp, vdd = _open_receiver(comparator_offset_mv)
     code = _trimmed(receiver)
     if code is None:
-        return 0
+        return None, None
     receiver.set_conditions(temp, vdd)
     threshold_mv, trials = threshold_search(receiver, code)
     for carrier_mv, woke in trials:
@@ -70,8 +71,74 @@ def threshold(comparator_offset_mv=0.0):
     _report_time(receiver)
     if threshold_mv is None:
         print("threshold: no wake-up level inside the search range")
+    return code, threshold_mv
+
+
+def threshold(comparator_offset_mv=0.0):
+    _, threshold_mv = _transistor_threshold(comparator_offset_mv)
+    if threshold_mv is not None:
+        print(f"threshold_mv = {threshold_mv:.3f}")
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# Model bench
+# ----------------------------------------------------------------------------
+
+def model_bench(blocks_only=False):
+    environment = _environment()
+    temp, vdd = float(environment["SIGNOFF_TEMP"]), float(environment["SIGNOFF_VDD"])
+    print(f"model: block runs on the {netlist_words(environment['SIGNOFF_NETLIST'])} netlist "
+          f"at {temp:g} C, {vdd:g} V and at the trim condition")
+    trim_blocks, corner_blocks = model_runs.run(
+        os.getcwd(), environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+        environment["SIGNOFF_DIR"], temp, vdd)
+    results = model_runs.figures(trim_blocks, corner_blocks)
+    for name, value in results.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    if blocks_only:
         return 0
-    print(f"threshold_mv = {threshold_mv:.3f}")
+
+    print("transistors: trim search and threshold on the whole receiver")
+    code, threshold_mv = _transistor_threshold()
+    if threshold_mv is None:
+        return 0
+    print(f"transistor_code = {code}")
+    print(f"transistor_threshold_mv = {threshold_mv:.3f}")
+    print(f"threshold_error_mv = {abs(results['model_threshold_mv'] - threshold_mv):.3f}")
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# Mismatch benches, outside CI
+# ----------------------------------------------------------------------------
+
+def offsets_bench():
+    environment = _environment()
+    record = mismatch.sample_offsets(
+        os.getcwd(), environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+        environment["SIGNOFF_DIR"], float(environment["SIGNOFF_VDD"]),
+        manchester.load_pattern(PATTERN))
+    record["seed"] = os.environ.get("SIGNOFF_SEED", "")
+    mismatch.write_json(os.path.join(environment["SIGNOFF_DIR"], mismatch.OFFSETS_FILE), record)
+    for temp, measured in record["temps"].items():
+        print(f"offset_code15_{temp}c_mv = {measured['offsets_mv'][mismatch.NOMINAL_CODE]:.4f}")
+        print(f"trip_{temp}c_mv = {measured['trip_mv']:.4f}")
+    print(f"draw_difference_mv = {record['draw_difference_mv']:.6f}")
+    return 0
+
+
+def condition_bench():
+    environment = _environment()
+    temp, vdd = float(environment["SIGNOFF_TEMP"]), float(environment["SIGNOFF_VDD"])
+    blocks = model_runs.Blocks(os.getcwd(), environment["SIGNOFF_HEADER"],
+                               environment["SIGNOFF_NETLIST"], environment["SIGNOFF_DIR"],
+                               temp, vdd)
+    record = mismatch.condition_record(blocks)
+    mismatch.write_json(os.path.join(environment["SIGNOFF_DIR"], mismatch.CONDITION_FILE), record)
+    print(f"slope_factor = {record['slope_factor']:.5f}")
+    print(f"offset_code15_mv = {record['offsets_mv'][mismatch.NOMINAL_CODE]:.4f}")
+    print(f"trip_mv = {record['trip_mv']:.4f}")
     return 0
 
 
@@ -315,26 +382,36 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     threshold_parser = commands.add_parser("threshold")
     threshold_parser.add_argument("--comparator-offset-mv", type=float, default=0.0)
+    model_parser = commands.add_parser("model")
+    model_parser.add_argument("--blocks-only", action="store_true")
     chain_parser = commands.add_parser("chain")
     chain_parser.add_argument("--plot")
     post_parser = commands.add_parser("function-post")
     post_parser.add_argument("record", nargs="?", default=None)
     commands.add_parser("pattern-spice")
     commands.add_parser("startup-post")
+    commands.add_parser("offsets")
+    commands.add_parser("condition")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "threshold":
             return threshold(arguments.comparator_offset_mv)
+        if arguments.command == "model":
+            return model_bench(arguments.blocks_only)
         if arguments.command == "chain":
             return chain(arguments.plot or os.environ.get("ROUSELF_PLOT"))
         if arguments.command == "function-post":
             record = arguments.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."),
                                                       "function.dat")
             return function_post(record)
+        if arguments.command == "offsets":
+            return offsets_bench()
+        if arguments.command == "condition":
+            return condition_bench()
         if arguments.command == "startup-post":
             return startup_post(os.environ.get("SIGNOFF_DIR", "."))
         return pattern_spice()
-    except (SimulationError, manchester.MeasurementError) as failure:
+    except (SimulationError, manchester.MeasurementError, model.ModelError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
 

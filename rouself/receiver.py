@@ -31,6 +31,19 @@ STEP_S = 160e-9
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 
+# Wake-up: data high by WAKE_S of a steady carrier and for the rest of WAKE_RECORD_S.
+WAKE_S = 1e-3
+WAKE_RECORD_S = 2e-3
+
+# ngspice turns a stop clause on time alone into a timestep breakpoint, which
+# moves the steps near the pause. The leading clause always holds and hides it,
+# so a paused and resumed run keeps the steps of one uninterrupted transient.
+PAUSE = "stop when time ge 0 when time ge {time_s:g}"
+
+# Threshold search grid. The first bracket step is a power of two of grid points,
+# so the bisection after it ends exactly at the resolution.
+FIRST_REACH = 8
+
 DECK = """\
 * rouself whole-receiver testbench
 .include {header}
@@ -106,14 +119,15 @@ class Receiver:
     """One ngspice session holding the whole receiver, so one mismatch draw."""
 
     def __init__(self, root, header, netlist, folder, pattern_bits, log_name="ngspice.log",
-                 comparator_offset_mv=0.0):
+                 comparator_offset_mv=0.0, offset_source=False):
         self.folder = folder
         self.pattern_bits = pattern_bits
         self.chips = manchester.chips(pattern_bits)
         self.envelopes = _envelopes(pattern_bits)
         top = os.path.join(root, "cells", "rouself.spice")
-        if comparator_offset_mv:
+        if comparator_offset_mv or offset_source:
             top = _offset_top(top, folder, comparator_offset_mv)
+        self.offset_source = bool(comparator_offset_mv or offset_source)
         names = list(self.envelopes)
         deck = DECK.format(
             header=header, netlist=netlist, root=root, top=top,
@@ -165,15 +179,62 @@ class Receiver:
         return gain
 
     # ------------------------------------------------------------------------
+    # Rest levels
+    # ------------------------------------------------------------------------
+
+    def rest_offset_mv(self, code):
+        """det_rep less det_main with no carrier, from the operating point."""
+        self._parameters(code, 0.0, "steady")
+        self.session.command("op")
+        rep = self.session.vector("v(xmacro.det_rep)")
+        main = self.session.vector("v(xmacro.det_main)")
+        self.session.command("destroy all")
+        return float(rep[0] - main[0]) * 1e3
+
+    def device_value(self, path):
+        """One operating-point value of a device, such as its threshold voltage."""
+        self._parameters(0, 0.0, "steady")
+        self.session.command("op")
+        self.session.command(f"let probe_value = {path}")
+        value = float(self.session.vector("probe_value")[0])
+        self.session.command("destroy all")
+        return value
+
+    def comparator_margin_mv(self, code, low_mv=-10.0, high_mv=10.0, step_mv=0.01):
+        """Offset source value at which data rises with no carrier.
+
+        It is the replica's offset plus the comparator's trip point, the rise
+        that the detector must make before data goes high.
+        """
+        if not self.offset_source:
+            raise SimulationError("the margin needs the receiver copy with the offset source")
+        self._parameters(code, 0.0, "steady")
+        self.session.command(f"dc v.xmacro.voffset {low_mv * 1e-3:g} {high_mv * 1e-3:g} "
+                             f"{step_mv * 1e-3:g}")
+        sweep = self.session.vector("v-sweep")
+        data = self.session.vector("v(data)")
+        self.session.command("destroy all")
+        high = data > self.vdd / 2
+        if high[0] or not high[-1]:
+            raise SimulationError(f"data does not rise between {low_mv} and {high_mv} mV "
+                                  f"of comparator offset")
+        index = int(np.argmax(high))
+        fraction = (self.vdd / 2 - data[index - 1]) / (data[index] - data[index - 1])
+        return float(sweep[index - 1] + fraction * (sweep[index] - sweep[index - 1])) * 1e3
+
+    # ------------------------------------------------------------------------
     # Transients
     # ------------------------------------------------------------------------
 
-    def _transient(self, code, carrier_mv, stop_s, envelope, extra=()):
+    def _prepare(self, code, carrier_mv, envelope, extra=()):
         if self.gain is None:
             raise SimulationError("set_conditions must come before a transient")
         emf = carrier_mv * 1e-3 / self.gain
         self._parameters(code, emf, envelope)
         self.session.command("save v(data) " + " ".join(extra))
+
+    def _transient(self, code, carrier_mv, stop_s, envelope, extra=()):
+        self._prepare(code, carrier_mv, envelope, extra)
         self.session.command(f"tran {STEP_S:g} {stop_s:g} 0 {STEP_S:g}")
         times = self.session.vector("time")
         data = self.session.vector("v(data)")
@@ -189,10 +250,36 @@ class Receiver:
         return manchester.majority_high(times, data, self.vdd, dwell_s - read_s, dwell_s)
 
     def wakes(self, code, carrier_mv):
-        """Data high within 1 ms of a steady carrier and for the whole next 1 ms."""
-        times, data, _ = self._transient(code, carrier_mv, 2e-3, "steady")
-        window = times >= 1e-3
-        return bool(np.all(data[window] > self.vdd / 2))
+        """Data high within WAKE_S of a steady carrier and until WAKE_RECORD_S.
+
+        The transient pauses at WAKE_S and goes on to WAKE_RECORD_S only while
+        data is still high, so a quiet trial costs half a run.
+        """
+        self._prepare(code, carrier_mv, "steady")
+
+        # Pause at WAKE_S
+        self.session.command(PAUSE.format(time_s=WAKE_S))
+        self.session.command(f"tran {STEP_S:g} {WAKE_RECORD_S:g} 0 {STEP_S:g}")
+        # The stop goes before any resume, or it fires again at the next point
+        self.session.command("delete all")
+        times = self.session.vector("time")
+        data = self.session.vector("v(data)")
+        if times[-1] < WAKE_S:
+            raise SimulationError(f"transient paused at {times[-1]} s, before {WAKE_S} s")
+        high = bool(np.all(data[times >= WAKE_S] > self.vdd / 2))
+
+        # Rest of the record
+        if high and times[-1] < WAKE_RECORD_S * 0.999:
+            self.session.command("resume")
+            times = self.session.vector("time")
+            data = self.session.vector("v(data)")
+            if times[-1] < WAKE_RECORD_S * 0.999:
+                raise SimulationError(f"transient stopped at {times[-1]} s of {WAKE_RECORD_S} s")
+            high = bool(np.all(data[times >= WAKE_S] > self.vdd / 2))
+
+        self.session.command("destroy all")
+        self.simulated_s += times[-1]
+        return high
 
     def pattern(self, code, carrier_mv, extra=()):
         return self._transient(code, carrier_mv, PATTERN_RECORD_S, "pattern", extra)
@@ -213,32 +300,55 @@ class Receiver:
 
 def threshold_search(receiver, code, start_mv=1.45, resolution_mv=0.01,
                      low_limit_mv=0.1, high_limit_mv=10.0):
-    """Smallest steady carrier that wakes the receiver, by bracketing and bisection."""
+    """Smallest steady carrier that wakes the receiver, by bracketing and bisection.
+
+    Carriers lie on a grid of resolution_mv from start_mv. The far end of the
+    bracket moves FIRST_REACH grid points from the start, then twice as far at
+    every step. None means the receiver wakes at low_limit_mv or stays quiet at
+    high_limit_mv.
+    """
     trials = []
 
-    def wakes(carrier_mv):
+    def carrier(index):
+        return round(start_mv + index * resolution_mv, 9)
+
+    def wakes(index):
+        carrier_mv = carrier(index)
         result = receiver.wakes(code, carrier_mv)
         trials.append((carrier_mv, result))
         return result
 
-    if wakes(start_mv):
-        high = start_mv
-        low = high / 1.5
-        while wakes(low):
-            high, low = low, low / 1.5
-            if low < low_limit_mv:
+    lowest = math.ceil(round((low_limit_mv - start_mv) / resolution_mv, 6))
+    highest = math.floor(round((high_limit_mv - start_mv) / resolution_mv, 6))
+    if not lowest <= 0 <= highest:
+        raise ValueError(f"start {start_mv} mV is outside {low_limit_mv}..{high_limit_mv} mV")
+
+    # Bracket
+    reach = FIRST_REACH
+    if wakes(0):
+        high = 0
+        while True:
+            if high == lowest:
                 return None, trials
+            low = max(-reach, lowest)
+            if not wakes(low):
+                break
+            high, reach = low, reach * 2
     else:
-        low = start_mv
-        high = low * 1.5
-        while not wakes(high):
-            low, high = high, high * 1.5
-            if high > high_limit_mv:
+        low = 0
+        while True:
+            if low == highest:
                 return None, trials
-    while high - low > resolution_mv:
-        middle = (low + high) / 2
+            high = min(reach, highest)
+            if wakes(high):
+                break
+            low, reach = high, reach * 2
+
+    # Bisection
+    while high - low > 1:
+        middle = (low + high) // 2
         if wakes(middle):
             high = middle
         else:
             low = middle
-    return high, trials
+    return carrier(high), trials

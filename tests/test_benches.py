@@ -29,6 +29,55 @@ def test_threshold_search_gives_up_outside_its_range():
     assert threshold_search(FakeReceiver(0.0), code=15)[0] is None
 
 
+@pytest.mark.parametrize("threshold_mv, expected_mv, most_trials", [
+    (1.322, 1.33, 6), (1.251, 1.26, 8), (1.45, 1.45, 5),
+    (1.587, 1.59, 6), (0.105, 0.11, 9), (9.995, 10.0, 18)])
+def test_threshold_search_finds_the_grid_point_above_the_threshold(threshold_mv, expected_mv,
+                                                                    most_trials):
+    found, trials = threshold_search(FakeReceiver(threshold_mv), code=15)
+    assert found == expected_mv
+    assert (round(expected_mv - 0.01, 9), False) in trials
+    assert (expected_mv, True) in trials
+    assert len(trials) <= most_trials
+
+
+def test_threshold_search_gives_up_at_its_limits():
+    assert threshold_search(FakeReceiver(0.1), code=15)[0] is None
+    assert threshold_search(FakeReceiver(10.001), code=15)[0] is None
+
+
+def test_paused_transient_keeps_the_steps_of_one_run(tmp_path):
+    from rouself.ngspice import Session
+    from rouself.receiver import PAUSE
+
+    deck = tmp_path / "pause.sp"
+    deck.write_text("* pause check\n"
+                    "vin in 0 sin(0 1 125k)\n"
+                    "d1 in out rect\n"
+                    "c1 out 0 1n\n"
+                    "r1 out 0 100k\n"
+                    ".model rect d\n"
+                    ".end\n")
+    session = Session(str(tmp_path / "pause.log"))
+    session.load(str(deck))
+    session.command("tran 160n 2m 0 160n")
+    times, level = session.vector("time"), session.vector("v(out)")
+    session.command("destroy all")
+
+    session.command("reset")
+    session.command(PAUSE.format(time_s=1e-3))
+    session.command("tran 160n 2m 0 160n")
+    session.command("delete all")
+    paused = session.vector("time")
+    session.command("resume")
+    resumed_times, resumed_level = session.vector("time"), session.vector("v(out)")
+    session.close()
+
+    assert 1e-3 <= paused[-1] < 1.01e-3
+    assert np.array_equal(resumed_times, times)
+    assert np.array_equal(resumed_level, level)
+
+
 def test_settle_time_takes_the_latest_trace_in_either_order():
     times = np.linspace(0, 10e-3, 1001)
     early = np.where(times < 2e-3, 1.0, 0.0)
