@@ -8,7 +8,7 @@ CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER        ?= tt_1v80_27c
 JOBS          ?= 4
 
-.PHONY: test unit signoff chain sim pattern layout layout-png crossings mismatch mismatch-record
+.PHONY: test unit signoff chain sim pattern layout layout-png crossings mismatch mismatch-record datasheet
 
 # ----------------------------------------------------------------------------
 # What CI runs
@@ -86,3 +86,10 @@ mismatch: layout
 mismatch-record:
 	$(PYTHON) scripts/mismatch_record.py build/mismatch \
 		"make mismatch on commit $$(git rev-parse --short HEAD)"
+
+# ----------------------------------------------------------------------------
+# Datasheet curves and tables from a sign-off run
+# ----------------------------------------------------------------------------
+datasheet:
+	@test -n "$(RUN)" || { echo "RUN must name the sign-off run in build/signoff/rouself" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/rouself "$(RUN)"

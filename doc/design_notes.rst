@@ -263,6 +263,20 @@ named.
   now reads the netlist of each bench's run folders, whose header names the
   cells that Magic extracted.
 
+4.5 Threshold runs crowded out the model bench
+  The model bench repeats the transistor threshold at each corner, because
+  benches share no results, and with the threshold rows' 23 runs of about
+  260 s each CI would have passed 30 minutes. The wake test now pauses its
+  2 ms transient at 1 ms and resumes only while data is high, so a quiet
+  trial costs half a run, and the search steps on a 0.01 mV grid from
+  1.45 mV with a first bracket of 0.08 mV. A pause on time alone became a
+  timestep breakpoint and moved the steps near it; the pause clause now
+  carries a leading condition that always holds, and a paused and resumed
+  run gives the same points as one whole run (tests/test_benches.py). The
+  threshold at tt_1v80_27c took 165 s against 260 s (``signoff sim``,
+  four benches side by side) and read 1.36 mV, the grid point above the
+  1.359 mV of the bisection.
+
 5 Layout
 ========
 
@@ -338,3 +352,33 @@ named.
   tt_1v80_27c and ff_1v98_70c, where the frame decoded). With equal T arms
   on the extracted amplifier the offset was 430 mV (overload case run alone
   at ss). Not fixed; the row is listed in signoff/pending.
+
+6 Error and noise model
+=======================
+
+6.1 Block runs at the header's temperature
+  The model's block decks set ``option temp`` and then ran ``reset``, which
+  restores the header's ``.temp``, so the runs meant for the trim at 27 C
+  ran at the corner's temperature. At tt the two agree, which hid it. At
+  ff_1v98_70c the model trimmed to code 16 where the transistors chose 15,
+  and its threshold read 1.013 mV against 1.314 mV (``model_blocks`` and the
+  CI run of c92c831). Every ``reset`` in the decks is now followed by
+  ``option temp``, and the model reads 1.323 mV against 1.320 mV at ff
+  (``model`` through ``signoff sim`` on commit 1c7ae23 with this fix).
+
+6.2 Comparator trip point at a fixed common mode
+  The comparator's own run first held its inputs at 0.59 V. Its trip point
+  moves with the common mode (-0.035 mV at tt, -0.29 mV at ff_1v98_70c,
+  where det_main rests near 0.51 V), so the inputs now follow det_main of
+  the detector that the same deck loads the amplifier with. In the whole
+  receiver at ff_1v98_70c, code 16 and 70 C, the offset source in series
+  with inp tripped data at 0.507 mV against the model's 0.517 mV margin.
+
+6.3 Detector run at a guessed input level
+  The detector's run first held its input at 0.55 V, while amp_out rests at
+  0.529 V at ff_1v98_70c and 27 C and at 0.499 V at 70 C, and the follower's
+  level, so the replica's offset, moves with it. The detector now takes
+  amp_out's operating point from the amplifier's run, and the replica's
+  offset at code 15 then agrees with the whole receiver's operating point to
+  0.001 mV (1.291 mV at ff_1v98_70c and 27 C, both run by hand on the
+  netlists of that corner).

@@ -96,6 +96,8 @@ def model_bench(blocks_only=False):
     results = model_runs.figures(trim_blocks, corner_blocks)
     for name, value in results.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    mismatch.write_json(os.path.join(environment["SIGNOFF_DIR"], "model.json"),
+                        model_runs.record(corner_blocks, results))
     if blocks_only:
         return 0
 

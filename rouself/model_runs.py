@@ -18,6 +18,7 @@ class Blocks:
 
     def __init__(self, root, header, netlist, folder, temp, vdd):
         os.makedirs(folder, exist_ok=True)
+        self.folder = folder
         self.temp, self.vdd = float(temp), float(vdd)
         self.amp = blocks.run_amplifier(root, header, netlist, folder, self.temp, self.vdd)
         self.detector = blocks.run_detector(header, netlist, folder, self.temp, self.vdd,
@@ -42,6 +43,20 @@ def run(root, header, netlist, folder, temp, vdd):
     return trim_blocks, corner_blocks
 
 
+def record(corner_blocks, results):
+    """What the datasheet's plots need from one corner, beside the run's tables."""
+    corner = corner_blocks.condition
+    return {
+        "temp": corner.temp, "vdd": corner.vdd,
+        "folder": os.path.basename(corner_blocks.folder),
+        "gate_amplitudes_v": [float(value) for value in corner_blocks.gate_amplitudes_v],
+        "law_rise_v": [float(value) for value in corner_blocks.detector["law_rise_v"]],
+        "slope_factor": corner.slope_factor,
+        "offsets_mv": [float(value) for value in corner.offsets_mv],
+        "figures": {name: float(value) for name, value in results.items()},
+    }
+
+
 def figures(trim_blocks, corner_blocks):
     """Every figure of the model at the corner, by name."""
     corner = corner_blocks.condition
@@ -52,6 +67,7 @@ def figures(trim_blocks, corner_blocks):
         "model_threshold_mv": threshold_mv,
         "gain_db": 20 * math.log10(corner.gain),
         "coupling": corner.coupling,
+        "detector_gain_125k": detector["detector_gain_125k"],
         "slope_factor": corner.slope_factor,
         "law_fit_error_pct": corner_blocks.law_error * 100,
         "offset_code15_mv": float(corner.offsets_mv[blocks.NOMINAL_CODE]),

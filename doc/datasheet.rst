@@ -1,0 +1,240 @@
+.. ===========================================================================
+.. datasheet.rst  rouself wake-up receiver macro datasheet
+.. ===========================================================================
+
+======================================
+rouself 125 kHz wake-up receiver macro
+======================================
+
+1 Description
+=============
+
+rouself is a 125 kHz inductive wake-up receiver hard macro on SKY130 for 1.62
+to 1.98 V and 0 to 70 C. A tuned coil outside the macro drives its single
+input pin. A capacitive-feedback amplifier raises the carrier by about 22 dB,
+a subthreshold NMOS source-follower envelope detector turns the carrier's
+amplitude into a small rise of det_main, and a two-stage open-loop comparator
+compares det_main with an unexcited replica, det_rep, whose level a 5-bit
+binary-weighted current DAC sets. The data pin is high while a carrier above
+the trimmed threshold of 1.0 to 2.0 mV peak is present. A mirror tree fed by
+a 20 nA reference sets every current, so no block current follows the supply.
+
+The amplifier is a current-reuse inverter OTA whose current comes from a
+mirrored PMOS source above it. Ci and Cf are cap_mim_m3_1 units (A = Ci/Cf
+near 15.4 with the devices' overlap in Cf), and Rf is an odd-symmetric PMOS
+pseudo-resistor. The core is drawn by a klayout.db script with its Ci/Cf
+array common-centroid, and every figure that holds the amplifier comes from
+its extracted netlist. The other blocks are simulated from their
+schematics with estimated wire loads.
+
+The macro holds no logic. The host keeps the trim code, drives trim[4:0] as
+static levels and decodes the Manchester data itself.
+
+2 Pins
+======
+
+The macro has the following pins.
+
+============  ===========  ===========================================================
+Pin           Direction    Description
+============  ===========  ===========================================================
+vdd           supply       1.62 to 1.98 V
+vss           supply       ground and substrate
+lf_in         analog in    coil, whose other end is vss
+iref          analog in    20 nA reference current sunk by the macro
+trim[4:0]     digital in   threshold code, static, vdd levels; 00000 is the least sensitive
+data          digital out  high while a carrier above threshold is present, low during start-up
+============  ===========  ===========================================================
+
+3 Operating conditions
+======================
+
+All figures in this datasheet hold under the following conditions, which
+the testbenches apply through benches/harness.spice.
+
+=====================  ========================================================
+Condition              Value
+=====================  ========================================================
+Supply                 1.62 to 1.98 V
+Temperature            0 to 70 C
+Coil                   7.2 mH, Q of 20 (282.8 Ohm series loss)
+Tuning                 225 pF at lf_in, macro included (2.86 pF of it is the macro)
+Reference              20 nA into iref
+Data pin load          one minimum inverter and 20 fF of wire
+Trim                   code found at 27 C and 1.8 V by the procedure of section 6.2
+=====================  ========================================================
+
+4 Electrical characteristics
+============================
+
+The table below holds the specification's rows from the CI run named in its
+first line. Each value is the worst over that corner's runs (temperatures
+and mismatch samples). The README's results table holds every row of the
+sign-off, with the project's own rows for the design review.
+
+.. results-table-begin
+
+.. results-table-end
+
+The 16-bit test frame at 2 kbps decodes without error at 4 and 10 mV peak
+at every corner. At 20 mV and above the detector's slow release merges high
+chips (section 9).
+
+5 Amplifier
+===========
+
+5.1 Gain and phase
+------------------
+
+The response below is from the model bench's block run of the extracted
+amplifier with the coil written out as its source, loaded by the detector.
+
+.. image:: amp_response.png
+
+5.2 Noise
+---------
+
+The input-referred noise is worked from three terms. The feedback element
+gives kT/(A^2 Cf) in all, shaped by the Rf Cf corner so that only its tail
+reaches the band. The input pair, both devices in weak inversion carrying
+the current I, gives a density of 4qI/gm^2 scaled by ((Ci+Cf+Cg)/Ci)^2,
+where gm is the sum of both devices' transconductance, flat up to the
+closed-loop bandwidth that the load sets. The tuned coil adds its own
+kT/C. The formula leaves out the top source, the load devices and the bias
+tree, so it reads below .noise, which counts every device; section 7 gives
+both at each corner.
+
+.. image:: noise_density.png
+
+The density is the .noise output at amp_out divided by the gain at each
+frequency. The band of the noise rows, 10 kHz to 1 MHz, is shaded.
+
+6 Detector, trim and threshold
+==============================
+
+6.1 Detector law
+----------------
+
+A subthreshold follower driven by a carrier of amplitude a at its gate
+raises its source by V = n UT ln I0(a/(n UT)), where UT is kT/q and n the
+slope factor. The gate sees amp_out through the coupling ratio of its MIM
+capacitor against the gate's own capacitance and bias element. The model
+fits n to four transient runs of the detector with the DAC, at 8, 14, 20
+and 28 mV peak at its input, each rise taken as the mean of det_main less
+det_rep over 0.9 to 1.2 ms, less the operating point's difference.
+
+.. image:: detector_law.png
+
+6.2 Trim procedure
+------------------
+
+The procedure is product code (rouself/trim.py), used alike by the
+testbenches, by the model and by a production tester. At 27 C and 1.8 V a
+steady 1.45 mV carrier is applied. For bit 4 down to bit 0 the bit is set,
+the chain dwells 1 ms, and data is read as its majority level over the last
+0.2 ms. The bit stays set while data is low. The result is that code plus
+one, the lowest code that wakes at 1.45 mV. The carrier is then removed for
+1 ms and the part is rejected if data is high. A search that ends at code
+31 with data low is out of range and rejects the part too. The code is held
+across supply and temperature.
+
+6.3 Threshold
+-------------
+
+The threshold is the smallest steady carrier at lf_in (peak, after the tank
+settles) at which data goes high within 1 ms and stays high for the next
+1 ms, found to 0.01 mV. The rise that data needs is the margin, the
+replica's offset at the held code plus the comparator's trip point. The
+model's threshold is the carrier whose rise through the gain, the coupling
+and the detector law meets that margin.
+
+7 Error and noise model
+=======================
+
+The model (rouself/model.py) takes every parameter from block runs of the
+amplifier, the comparator and the detector with the DAC at the corner,
+through the same netlists as the sign-off (amplifier extracted). The model
+bench runs the blocks at 27 C and 1.8 V for the trim and again at the
+corner, passes the model through the product trim procedure, holds its
+code, and then runs the transistor threshold of the whole receiver in the
+same run. The row model_threshold holds the difference to 0.25 mV at each
+corner.
+
+The table below holds the model's figures at each corner.
+
+.. model-table-begin
+
+.. model-table-end
+
+7.1 Bit-error and false-wake rates
+----------------------------------
+
+The rates are .noise-based estimates: ngspice has no periodic noise
+analysis and its devices are silent in transient. The noise at the
+comparator's input with no carrier, sigma_low, adds in power four terms.
+
+=======================  ===================================================
+Term                     Source
+=======================  ===================================================
+Amplifier                .noise at amp_out through the detector's small-signal gain to det_main less det_rep, band-limited by the comparator's first stage
+Gate bias elements       kT/C of each coupling capacitor, by hand, because the detector's bias elements are silent in .noise
+Hold capacitors          kT/C of each hold capacitor, by hand
+Comparator               its own .noise, referred to its input by the first stage's gain
+=======================  ===================================================
+
+Under the 4 mV frame the carrier's noise near 125 kHz also moves the
+envelope through the detector's slope, I1/I0 of a/(n UT), inside the
+bandwidth of the hold pole and the comparator's pole, which gives
+sigma_high. A bit is lost when its high chip falls short of the margin or
+its low chip trips, so the bit-error rate is
+
+    BER = Q(m_high / sigma_high) + Q(m_low / sigma_low)
+
+where m_low is the margin with no carrier and m_high the rise at 4 mV less
+the margin. With no carrier, false wakes follow the level-crossing rate of
+Gaussian noise (Rice),
+
+    rate = f_rms exp(-m_low^2 / (2 sigma_low^2))
+
+where f_rms is the noise's rms frequency, the geometric mean of the hold
+and comparator poles. Both are printed as log10 in the table above.
+
+8 Offsets before and after trim
+===============================
+
+.. image:: mismatch.png
+
+9 Layout
+========
+
+The amplifier core is drawn by layout/amp.py: a common-centroid Ci/Cf
+array of 32 Ci units inside a ring of dummy units, the decoupling MOS
+capacitor under the array, the input devices in guard rings, the top
+source's units around their diode, and the Rf pair with its T network
+below the array. It is DRC and LVS clean in Magic and netgen inside the
+sign-off.
+
+.. image:: amp_layout.png
+
+10 Limitations
+==============
+
+The rows below are not met in this release. signoff/pending lists each with
+its best figure and the attempts made, and design notes 1.10, 5.8 and 5.9
+give the causes.
+
+====================================  ============================================================
+Row                                   Limitation
+====================================  ============================================================
+chain_bit_errors_20mv, _50mv, _100mv  The 10 nA sink releases the 10 pF hold at about 1 mV/us, so
+                                      above 10 mV peak high chips merge. 10 mV peak is the
+                                      largest carrier that decodes at every corner, and the
+                                      largest supported.
+chain_width_4mv, _10mv, _20mv         High pulses are stretched by the tank (51 us time constant)
+                                      and the slow release, beyond the 50 us of the rows.
+chain_bit_errors_overload             At ss_1v62_0c a 100 mV burst leaves amp_out below rest when
+                                      the frame starts 1 ms later, and the frame is lost.
+threshold_offset_low                  A part with -3 mV on the comparator's inp trims near the
+                                      bottom of its code step, and its threshold falls below
+                                      1.0 mV at 70 C.
+====================================  ============================================================

@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+# ============================================================================
+# datasheet_plots.py  datasheet curves and model table from a CI run
+# ============================================================================
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path[:0] = [HERE, os.path.join(HERE, "..")]
+
+import results_table  # noqa: E402
+from rouself import model  # noqa: E402
+
+CORNERS = ("tt_1v80_27c", "ss_1v62_0c", "ff_1v98_70c")
+MODEL_MARKS = (".. model-table-begin", ".. model-table-end")
+RESULTS_MARKS = (".. results-table-begin", ".. results-table-end")
+SPECIFICATION_ROWS = ("power", "power_slow_hot", "amp_gain", "amp_phase_margin", "amp_noise",
+                      "amp_noise_stretch", "threshold", "threshold_mismatch", "function_typical",
+                      "chain_bit_errors", "chain_quiet", "startup_settle", "model_threshold")
+
+# Model figures in the datasheet's table: name, words, unit, format
+TABLE = (
+    ("gain_db", "Gain lf_in to amp_out at 125 kHz", "dB", "{:.2f}"),
+    ("closed_loop_gain", "Ci/Cf", "", "{:.2f}"),
+    ("bandwidth_khz", "Upper -3 dB frequency", "kHz", "{:.0f}"),
+    ("rf_cf_ms", "Rf Cf time constant", "ms", "{:.2f}"),
+    ("noise_formula_pair_uv", "Input pair, formula", "uV rms", "{:.1f}"),
+    ("noise_formula_feedback_uv", "Rf, kT/(A^2 Cf) in band", "uV rms", "{:.2f}"),
+    ("noise_formula_coil_uv", "Coil, kT/C", "uV rms", "{:.2f}"),
+    ("noise_formula_total_uv", "Formula total", "uV rms", "{:.1f}"),
+    ("noise_uv", "Amplifier .noise, 10 kHz to 1 MHz", "uV rms", "{:.1f}"),
+    ("coupling", "Gate coupling at 125 kHz", "", "{:.3f}"),
+    ("detector_gain_125k", "det_main less det_rep per volt at 125 kHz", "", "{:.4f}"),
+    ("hold_pole_khz", "Hold pole", "kHz", "{:.2f}"),
+    ("comparator_pole_khz", "Comparator first pole", "kHz", "{:.2f}"),
+    ("slope_factor", "Detector law n", "", "{:.3f}"),
+    ("law_fit_error_pct", "Law fit, worst residual", "%", "{:.1f}"),
+    ("offset_code15_mv", "Replica offset at code 15", "mV", "{:.3f}"),
+    ("trip_mv", "Comparator trip point", "mV", "{:.3f}"),
+    ("trim_step_mv", "Mean trim step", "mV", "{:.3f}"),
+    ("trim_dnl_lsb", "Worst step against the mean", "LSB", "{:.2f}"),
+    ("model_code", "Code from the model's trim", "", "{:.0f}"),
+    ("model_threshold_mv", "Model threshold", "mV peak", "{:.3f}"),
+    ("transistor_threshold_mv", "Transistor threshold", "mV peak", "{:.3f}"),
+    ("threshold_error_mv", "Difference", "mV", "{:.3f}"),
+    ("comparator_noise_total_uv", "Noise at the comparator input", "uV rms", "{:.0f}"),
+    ("margin_low_mv", "Margin with no carrier", "mV", "{:.3f}"),
+    ("margin_high_4mv_mv", "Margin at 4 mV peak", "mV", "{:.2f}"),
+    ("bit_error_rate_4mv_log10", "log10 bit-error rate at 4 mV (.noise-based estimate)", "", "{:.0f}"),
+    ("false_wakes_per_s_log10", "log10 false wakes per second (.noise-based estimate)", "", "{:.0f}"),
+)
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")
+
+
+# ----------------------------------------------------------------------------
+# Reading the run
+# ----------------------------------------------------------------------------
+
+def corner_folder(out, corner):
+    folder = os.path.join(out, "spec", "model", corner)
+    if not os.path.isdir(folder):
+        raise SystemExit(f"{folder}: the run has no model bench at {corner}")
+    return folder
+
+
+def load_corner(out, corner):
+    folder = corner_folder(out, corner)
+    with open(os.path.join(folder, "model.json")) as source:
+        record = json.load(source)
+    printed = {}
+    with open(os.path.join(folder, "command.log"), errors="replace") as source:
+        for line in source:
+            match = FIGURE.match(line.strip())
+            if match:
+                printed[match.group(1)] = float(match.group(2))
+    for name in ("transistor_threshold_mv", "threshold_error_mv"):
+        if name not in printed:
+            raise SystemExit(f"{folder}: the bench printed no {name}")
+        record["figures"][name] = printed[name]
+    record["blocks"] = os.path.join(folder, record["folder"])
+    return record
+
+
+def table(path, columns):
+    data = np.loadtxt(path, ndmin=2)
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+
+def plot_response(records, path, run):
+    import matplotlib.pyplot as plt
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
+    for corner, record in records.items():
+        frequency, (gain_db, phase_deg, _) = table(os.path.join(record["blocks"], "amp_ac.dat"), 3)
+        upper.semilogx(frequency, gain_db, label=corner)
+        lower.semilogx(frequency, phase_deg, label=corner)
+    for axis in (upper, lower):
+        axis.axvline(125e3, color="0.6", linewidth=0.8, linestyle="--")
+        axis.grid(True, which="both", linewidth=0.3)
+    upper.set_ylabel("gain lf_in to amp_out (dB)")
+    lower.set_ylabel("phase (deg)")
+    lower.set_xlabel("frequency (Hz)")
+    upper.legend(fontsize=8)
+    upper.set_title(f"Amplifier, extracted, with the coil ({run})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def plot_noise(records, path, run):
+    import matplotlib.pyplot as plt
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for corner, record in records.items():
+        frequency, (gain_db, _, _) = table(os.path.join(record["blocks"], "amp_ac.dat"), 3)
+        noise_frequency, (density,) = table(os.path.join(record["blocks"], "amp_noise.dat"), 1)
+        gain = 10 ** (np.interp(np.log10(noise_frequency), np.log10(frequency), gain_db) / 20)
+        axis.loglog(noise_frequency, density / gain * 1e9, label=corner)
+    axis.axvspan(*model.BAND_HZ, color="0.92", zorder=0)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred noise (nV/rtHz)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(f".noise, amplifier extracted, coil as source ({run})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def plot_law(records, path, run):
+    import matplotlib.pyplot as plt
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for index, (corner, record) in enumerate(records.items()):
+        amplitudes = np.array(record["gate_amplitudes_v"])
+        rises = np.array(record["law_rise_v"])
+        curve = np.linspace(0, amplitudes.max() * 1.1, 200)
+        law = model.detector_rise(curve, record["slope_factor"], record["temp"])
+        color = f"C{index}"
+        axis.plot(amplitudes * 1e3, rises * 1e3, "o", color=color,
+                  label=f"{corner}, transistors")
+        axis.plot(curve * 1e3, law * 1e3, "-", color=color, linewidth=0.9,
+                  label=f"model, n = {record['slope_factor']:.2f}")
+    axis.set_xlabel("carrier at the follower gate (mV peak)")
+    axis.set_ylabel("det_main rise (mV)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title(f"Detector law, schematic ({run})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+
+def simple_table(rows):
+    """A reStructuredText simple table; the first row is the header."""
+    widths = [max(len(row[index]) for row in rows) for index in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+
+    return [rule, line(rows[0]), rule] + [line(row) for row in rows[1:]] + [rule]
+
+
+def model_table(records, run):
+    rows = [["Figure", "Unit"] + list(records)]
+    for name, words, unit, form in TABLE:
+        cells = []
+        for record in records.values():
+            value = record["figures"].get(name)
+            cells.append("none" if value is None or not math.isfinite(value) else form.format(value))
+        rows.append([words, unit or "-"] + cells)
+    return [f"Generated by scripts/datasheet_plots.py from {run}.", ""] + simple_table(rows)
+
+
+def results_rows(values_path, run):
+    """The specification's rows of the sign-off run, as the README's table reads them."""
+    rows, corners = results_table.load_rows(["signoff/rouself.limits.toml", "signoff/rouself.toml"])
+    chosen = [row for row in rows if row["name"] in SPECIFICATION_ROWS]
+    markdown = results_table.table(chosen, values_path, run, corners).splitlines()
+    cells = [[cell.strip() for cell in line.strip("|").split("|")]
+             for line in markdown if line.startswith("|") and not line.startswith("|---")]
+    return [markdown[0], ""] + simple_table(cells)
+
+
+def fill(path, marks, lines):
+    begin, end = marks
+    with open(path) as source:
+        text = source.read()
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise SystemExit(f"{path}: needs one '{begin}' and one '{end}' line")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    with open(path, "w") as target:
+        target.write(head + begin + "\n\n" + "\n".join(lines) + "\n\n" + end + tail)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("out", help="the run's folder, build/signoff/rouself")
+    parser.add_argument("run", help="words that name the run")
+    parser.add_argument("--doc", default="doc")
+    arguments = parser.parse_args()
+
+    import matplotlib
+    matplotlib.use("Agg")
+    records = {corner: load_corner(arguments.out, corner) for corner in CORNERS}
+    plot_response(records, os.path.join(arguments.doc, "amp_response.png"), arguments.run)
+    plot_noise(records, os.path.join(arguments.doc, "noise_density.png"), arguments.run)
+    plot_law(records, os.path.join(arguments.doc, "detector_law.png"), arguments.run)
+    datasheet = os.path.join(arguments.doc, "datasheet.rst")
+    fill(datasheet, MODEL_MARKS, model_table(records, arguments.run))
+    fill(datasheet, RESULTS_MARKS,
+         results_rows(os.path.join(arguments.out, "spec", "values.csv"), arguments.run))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
