@@ -191,13 +191,14 @@ its low chip trips, so the bit-error rate is
     BER = Q(m_high / sigma_high) + Q(m_low / sigma_low)
 
 where m_low is the margin with no carrier and m_high the rise at 4 mV less
-the margin. With no carrier, false wakes follow the level-crossing rate of
+the margin. The 16-bit frame is lost when any bit is, with a probability of
+1 - (1 - BER)^16. With no carrier, false wakes follow the level-crossing rate of
 Gaussian noise (Rice),
 
     rate = f_rms exp(-m_low^2 / (2 sigma_low^2))
 
 where f_rms is the noise's rms frequency, the geometric mean of the hold
-and comparator poles. Both are printed as log10 in the table above.
+and comparator poles. The rates are printed as log10 in the table above.
 
 8 Offsets before and after trim
 ===============================

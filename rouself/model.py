@@ -253,6 +253,16 @@ def bit_error_log10(margin_high, sigma_high, margin_low, sigma_low):
     return float(np.logaddexp(*terms)) / math.log(10)
 
 
+def frame_error_log10(bit_error_log10_value, bits):
+    """A frame is lost when any of its bits is: 1 - (1 - p)^bits."""
+    if bits < 1:
+        raise ModelError(f"a frame needs one bit or more, not {bits}")
+    probability = 10.0 ** bit_error_log10_value
+    if probability < 1e-9:
+        return bit_error_log10_value + math.log10(bits)
+    return math.log10(-math.expm1(bits * math.log1p(-min(probability, 1.0 - 1e-16))))
+
+
 def false_wake_log10(margin, sigma, rms_frequency_hz):
     """Rice's rate of upward crossings of a level by Gaussian noise,
     f_rms exp(-m^2 / 2 sigma^2), per second."""

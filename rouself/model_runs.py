@@ -11,6 +11,7 @@ from . import blocks, model
 from .receiver import TRIM_TEMP, TRIM_VDD
 
 FRAME_CARRIER_MV = 4.0
+FRAME_BITS = 16
 
 
 class Blocks:
@@ -113,14 +114,15 @@ def figures(trim_blocks, corner_blocks):
     sigma_high = math.sqrt(sigma_low ** 2 + envelope ** 2)
     margin_low = corner.margin_mv(code) * 1e-3
     margin_high = (corner.rise_mv(FRAME_CARRIER_MV) - corner.margin_mv(code)) * 1e-3
+    bit_error = model.bit_error_log10(margin_high, sigma_high, margin_low, sigma_low)
     result.update({
         "hold_pole_khz": hold_pole / 1e3,
         "comparator_pole_khz": comparator_pole / 1e3,
         "envelope_noise_4mv_uv": envelope * 1e6,
         "margin_low_mv": margin_low * 1e3,
         "margin_high_4mv_mv": margin_high * 1e3,
-        "bit_error_rate_4mv_log10": model.bit_error_log10(margin_high, sigma_high,
-                                                         margin_low, sigma_low),
+        "bit_error_rate_4mv_log10": bit_error,
+        "frame_error_rate_4mv_log10": model.frame_error_log10(bit_error, FRAME_BITS),
         "false_wakes_per_s_log10": model.false_wake_log10(margin_low, sigma_low, rms_frequency),
     })
     return result

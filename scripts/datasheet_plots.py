@@ -54,6 +54,8 @@ TABLE = (
     ("margin_low_mv", "Margin with no carrier", "mV", "{:.3f}"),
     ("margin_high_4mv_mv", "Margin at 4 mV peak", "mV", "{:.2f}"),
     ("bit_error_rate_4mv_log10", "log10 bit-error rate at 4 mV (.noise-based estimate)", "", "{:.0f}"),
+    ("frame_error_rate_4mv_log10", "log10 error rate of the 16-bit frame at 4 mV (estimate)", "",
+     "{:.0f}"),
     ("false_wakes_per_s_log10", "log10 false wakes per second (.noise-based estimate)", "", "{:.0f}"),
 )
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")

@@ -9,13 +9,14 @@ import math
 import os
 import re
 import sys
+import textwrap
 
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path[:0] = [HERE, os.path.join(HERE, "..")]
 
-from rouself import mismatch  # noqa: E402
+from rouself import mismatch, trim  # noqa: E402
 from rouself.ngspice import SimulationError  # noqa: E402
 
 TEMP_KEYS = ("0", "27", "70")
@@ -100,7 +101,7 @@ def plot(path, results, transistor, run):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6))
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.8))
     untrimmed = [result["untrimmed_mv"] for result in results.values()]
     trimmed = [result["thresholds"]["27"] for result in results.values() if result["code"] is not None]
     bins = np.linspace(0, max(4.0, max(untrimmed) + 0.2), 41)
@@ -127,7 +128,8 @@ def plot(path, results, transistor, run):
     right.set_xlabel("temperature (C)")
     right.set_ylabel("trimmed threshold (mV peak)")
     right.legend(fontsize=8)
-    figure.suptitle(f"Model over {len(results)} mismatch samples, tt at 1.8 V ({run})", fontsize=9)
+    title = f"Model over {len(results)} mismatch samples, tt at 1.8 V, from {run}"
+    figure.suptitle(textwrap.fill(title, 120), fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
@@ -191,6 +193,8 @@ def main():
         stats_row("margin, offset plus trip", [result["margin_mv"] for result in results.values()], "mV"),
         stats_row("threshold at code 15 (model)",
                   [result["untrimmed_mv"] for result in results.values()], "mV peak"),
+        "",
+        "A threshold of 0 at code 15 is a sample whose data is high with no carrier at that code.",
         "", "## After trim", "",
     ]
     if rejected:
@@ -246,7 +250,25 @@ def main():
                      + f" | {worst:.3f} |")
     if differences:
         lines += ["", f"The largest difference over these samples is {max(differences):.3f} mV, "
-                  f"the median {float(np.median(differences)):.3f} mV."]
+                  f"the median {float(np.median(differences)):.3f} mV. The transistor search "
+                  "reports the grid point above its threshold, 0.005 mV above it on average."]
+
+    # samples whose code differs: how near the trim carrier the boundary code sits
+    for number in sorted({number for number, _ in transistor}):
+        result = results.get(number)
+        codes = {code for (sample, _), (code, _) in transistor.items() if sample == number}
+        if result is None or result["code"] is None or codes == {result["code"]}:
+            continue
+        boundary = min(codes | {result["code"]})
+        at_27 = offsets[number]["temps"]["27"]
+        condition = mismatch.condition_from_record(nominal["27"], at_27["offsets_mv"],
+                                                   at_27["trip_mv"])
+        value = condition.threshold_mv(boundary)
+        lines += ["", f"In sample {number} the model trims to code {result['code']} and the "
+                  f"transistors to {', '.join(map(str, sorted(codes)))}. The model's threshold at "
+                  f"code {boundary} and 27 C is {value:.3f} mV, {abs(value - trim.TARGET_MV):.3f} mV "
+                  f"from the trim carrier of {trim.TARGET_MV} mV, so an error of that size in the "
+                  "model moves the code by one and the threshold by a step."]
 
     with open(arguments.output, "w") as target:
         target.write("\n".join(lines) + "\n")

@@ -203,6 +203,13 @@ def test_bit_error_adds_both_chips():
         math.log10(0.0227501 + 0.0013499), abs=1e-4)
 
 
+def test_frame_error_counts_every_bit():
+    assert model.frame_error_log10(-20.0, 16) == pytest.approx(-20 + math.log10(16))
+    assert model.frame_error_log10(math.log10(0.1), 2) == pytest.approx(math.log10(0.19))
+    with pytest.raises(model.ModelError):
+        model.frame_error_log10(-20.0, 0)
+
+
 def test_false_wakes_follow_rice():
     assert model.false_wake_log10(0.0, 1e-3, 1e3) == pytest.approx(3.0)
     assert model.false_wake_log10(2e-3, 1e-3, 1e3) == pytest.approx(3 - 2 / math.log(10))
