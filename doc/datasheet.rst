@@ -203,7 +203,48 @@ and comparator poles. The rates are printed as log10 in the table above.
 8 Offsets before and after trim
 ===============================
 
+The offsets were sampled outside CI by ``make mismatch``, and doc/mismatch.md
+records that run, every figure below included. Each of 100 mismatch samples
+at tt and 1.8 V (seeds 1 to 100) is the whole receiver deck of the threshold
+bench, so every device takes the same draw as in the sign-off's
+threshold_mismatch row. The replica's offset is read at every code and the
+comparator's trip point at code 15, each at 0, 27 and 70 C. The model
+passes each sample through the product trim procedure at 27 C and gives
+its threshold at the three temperatures with the code held.
+
+Before trim, at 27 C and code 15, the figures spread as follows.
+
+==============================  =====  =====  ======  ========  =======
+Figure                          Mean   Sigma  Least   Greatest  Unit
+==============================  =====  =====  ======  ========  =======
+Replica offset                  1.480  0.650  -0.397  2.855     mV
+Comparator trip point           0.041  0.676  -1.350  1.604     mV
+Margin, offset plus trip        1.520  0.844  -0.455  3.315     mV
+Threshold at code 15 (model)    1.465  0.504  0       2.287     mV peak
+==============================  =====  =====  ======  ========  =======
+
+After trim (codes 10 to 22, no sample rejected) the model's thresholds
+spread as follows.
+
+===========  =====  =====  =====  ========  =====================
+Temperature  Mean   Sigma  Least  Greatest  Outside 1.0 to 2.0 mV
+===========  =====  =====  =====  ========  =====================
+0 C          1.348  0.069  1.174  1.475     0 of 100
+27 C         1.361  0.049  1.258  1.449     0 of 100
+70 C         1.377  0.112  1.068  1.661     0 of 100
+===========  =====  =====  =====  ========  =====================
+
+The spread at 70 C comes from the DAC's correction, which grows with
+absolute temperature while a threshold-voltage offset does not, so parts
+with large codes fall and parts with small codes rise.
+
 .. image:: mismatch.png
+
+The transistor thresholds of samples 1 to 10 at 0 and 70 C, from the same
+make target, agree with the model's to 0.023 mV or better where both trim
+to the same code, which nine of the ten do. Sample 2 sits 0.011 mV from
+the trim boundary in the model, which trims it one code lower than the
+transistors, and its thresholds then differ by a code step (0.21 mV).
 
 9 Layout
 ========

@@ -277,6 +277,18 @@ named.
   four benches side by side) and read 1.36 mV, the grid point above the
   1.359 mV of the bisection.
 
+4.6 Model benches took CI past 30 minutes
+  The first whole CI run with the model (commit a599ea4) took 37 minutes,
+  1783 s of them in the receiver's rows. The model's block deck swept the
+  comparator with the amplifier in the same circuit, whose gigaohm Rf nodes
+  slowed every DC point, so the sweep took 131 s at ss_1v62_0c and 27 C
+  and 232 s at 0 C. A second bench ran all the blocks again for the DAC
+  row and its planted fault, and at ss it ended the run 405 s after the
+  rest. The comparator now runs in its own deck with the bias cell, at
+  det_main's rest level from the amplifier's run (5 s at ss), and the DAC
+  row is held by a short bench of the detector's offsets alone
+  (``model_trim``, 11 s at ss).
+
 5 Layout
 ========
 
@@ -361,8 +373,8 @@ named.
   restores the header's ``.temp``, so the runs meant for the trim at 27 C
   ran at the corner's temperature. At tt the two agree, which hid it. At
   ff_1v98_70c the model trimmed to code 16 where the transistors chose 15,
-  and its threshold read 1.013 mV against 1.314 mV (``model_blocks`` and the
-  CI run of c92c831). Every ``reset`` in the decks is now followed by
+  and its threshold read 1.013 mV against 1.314 mV (the model's block runs
+  alone, and the CI run of c92c831). Every ``reset`` in the decks is now followed by
   ``option temp``, and the model reads 1.323 mV against 1.320 mV at ff
   (``model`` through ``signoff sim`` on commit 1c7ae23 with this fix).
 

@@ -85,7 +85,18 @@ def threshold(comparator_offset_mv=0.0):
 # Model bench
 # ----------------------------------------------------------------------------
 
-def model_bench(blocks_only=False):
+def model_trim_bench():
+    environment = _environment()
+    temp, vdd = float(environment["SIGNOFF_TEMP"]), float(environment["SIGNOFF_VDD"])
+    results = model_runs.trim_figures(
+        os.getcwd(), environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+        environment["SIGNOFF_DIR"], temp, vdd)
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def model_bench():
     environment = _environment()
     temp, vdd = float(environment["SIGNOFF_TEMP"]), float(environment["SIGNOFF_VDD"])
     print(f"model: block runs on the {netlist_words(environment['SIGNOFF_NETLIST'])} netlist "
@@ -98,8 +109,6 @@ def model_bench(blocks_only=False):
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     mismatch.write_json(os.path.join(environment["SIGNOFF_DIR"], "model.json"),
                         model_runs.record(corner_blocks, results))
-    if blocks_only:
-        return 0
 
     print("transistors: trim search and threshold on the whole receiver")
     code, threshold_mv = _transistor_threshold()
@@ -384,8 +393,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     threshold_parser = commands.add_parser("threshold")
     threshold_parser.add_argument("--comparator-offset-mv", type=float, default=0.0)
-    model_parser = commands.add_parser("model")
-    model_parser.add_argument("--blocks-only", action="store_true")
+    commands.add_parser("model")
+    commands.add_parser("model-trim")
     chain_parser = commands.add_parser("chain")
     chain_parser.add_argument("--plot")
     post_parser = commands.add_parser("function-post")
@@ -399,7 +408,9 @@ def main(argv=None):
         if arguments.command == "threshold":
             return threshold(arguments.comparator_offset_mv)
         if arguments.command == "model":
-            return model_bench(arguments.blocks_only)
+            return model_bench()
+        if arguments.command == "model-trim":
+            return model_trim_bench()
         if arguments.command == "chain":
             return chain(arguments.plot or os.environ.get("ROUSELF_PLOT"))
         if arguments.command == "function-post":

@@ -20,7 +20,7 @@ NOMINAL_CODE = 15
 CODES = range(32)
 
 AMP_DECK = """\
-* rouself model block run, amplifier and comparator
+* rouself model block run, amplifier
 .include {header}
 .include {netlist}
 .include {root}/benches/harness.spice
@@ -42,13 +42,7 @@ vsense   lf_in amp_in 0
 xamp     vdd 0 amp_in amp_out amp_out ibn_amp ibn_aux hold_amp amp
 xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep detector
 
-* comparator on its own inputs, on the bias cell's ibn_cmp line, held released;
-* its common mode follows det_main at rest, because the trip point moves with it
-ecommon  inn   0   det_main 0 1
-vdiff    inp   inn dc 0 ac 0
-vhold    hold_cmp 0 0
-xcmp     vdd 0 inp inn hold_cmp ibn_cmp data comparator
-xload    data vdd 0 data_load
+xcmp_diode ibn_cmp ibn_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1
@@ -86,20 +80,53 @@ wrdata {folder}/amp_noise.dat onoise_spectrum
 setplot noise2
 let coil_noise_v = onoise_total_rloss
 print onoise_total coil_noise_v
+.endc
+.end
+"""
 
-* comparator trip point, first pole and input noise
+# The comparator runs apart from the amplifier, whose gigaohm Rf nodes slowed
+# every point of its DC sweep (over 200 s at ss_1v62_0c and 0 C).
+COMPARATOR_DECK = """\
+* rouself model block run, comparator
+.include {header}
+.include {netlist}
+.include {root}/benches/harness.spice
+
+* supply and bias, other lines ending in diodes like their blocks' inputs
+vsupply  vdd 0 {{vdd}}
+iref_src vdd iref 20n
+rref     vdd iref 1g
+xbias    vdd 0 iref hold vmid ibn_amp ibn_aux ibp_det ibp_dac ibn_cmp hold_amp bias
+xlamp    ibn_amp ibn_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlaux    ibn_aux ibn_aux vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xldet    ibp_det ibp_det 0   0   sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xldac    ibp_dac ibp_dac 0   0   sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* inputs at det_main's rest level from the amplifier's run, because the trip
+* point moves with the common mode; hold released
+vcommon  inn   0   {common}
+vdiff    inp   inn dc 0 ac 1
+vhold    hold_cmp 0 0
+xcmp     vdd 0 inp inn hold_cmp ibn_cmp data comparator
+xload    data vdd 0 data_load
+
+.control
+set num_threads=1
+alterparam vdd = {vdd}
+reset
+option temp = {temp}
+
+* trip point, first pole and input noise
 dc vdiff -3m 3m 10u
 let half = {vdd} / 2
 meas dc trip_v when v(data) = half
 print trip_v
 alter vdiff dc = $&trip_v
-alter @vdiff[acmag] = 1
-alter @vemf[acmag] = 0
 ac dec 40 10 1meg
 let stage1 = mag(v(xcmp.stage1))
 wrdata {folder}/comparator_ac.dat stage1
 noise v(xcmp.stage1) vdiff dec 40 10 1meg 1
-setplot noise3
+setplot noise1
 wrdata {folder}/comparator_noise.dat onoise_spectrum
 .endc
 .end
@@ -349,6 +376,10 @@ def run_amplifier(root, header, netlist, folder, temp, vdd):
                            vdd=vdd, probes=_probe_lines(parts))
     found = run_deck(deck, folder, "model_amp")
     where = os.path.join(folder, "model_amp.log")
+    det_rest_v, = _require(found, ["det_rest_v"], where)
+    comparator = COMPARATOR_DECK.format(header=header, netlist=netlist, root=root, folder=folder,
+                                        temp=temp, vdd=vdd, common=f"{det_rest_v:.6g}")
+    found.update(run_deck(comparator, folder, "model_comparator"))
     frequency, (gain_db, phase_deg, cin_pf) = _table(os.path.join(folder, "amp_ac.dat"), 3)
     noise_frequency, (noise,) = _table(os.path.join(folder, "amp_noise.dat"), 1)
     comparator_frequency, (stage1,) = _table(os.path.join(folder, "comparator_ac.dat"), 1)
@@ -387,17 +418,21 @@ def run_amplifier(root, header, netlist, folder, temp, vdd):
     }
 
 
-def run_detector(header, netlist, folder, temp, vdd, rest_v):
-    """Detector and DAC with the input at rest_v, amp_out's level at rest."""
+def run_detector(header, netlist, folder, temp, vdd, rest_v, law=True):
+    """Detector and DAC with the input at rest_v, amp_out's level at rest.
+
+    Without law, the carrier transients are left out and only the offsets,
+    couplings and small-signal gain are run.
+    """
     deck = DETECTOR_DECK.format(
         header=header, netlist=netlist, folder=folder, temp=temp, vdd=vdd, rest=rest_v,
         code_ops=_code_ops(temp), nominal_code=_code_settings(NOMINAL_CODE) + "\n" + _reset(temp),
-        capacitance_probes=_capacitance_probes(), law_runs=_law_runs(temp))
+        capacitance_probes=_capacitance_probes(), law_runs=_law_runs(temp) if law else "")
     found = run_deck(deck, folder, "model_detector")
     where = os.path.join(folder, "model_detector.log")
     offsets = _require(found, [f"offset_code{code}_mv" for code in CODES], where)
     laws = _require(found, [f"law_difference_{index}" for index in range(len(LAW_AMPLITUDES_MV))],
-                    where)
+                    where) if law else []
     coupling, gain_125k = _require(found, ["coupling_125k", "detector_gain_125k"], where)
     capacitors = dict(zip(DETECTOR_CAPACITORS, _require(
         found, [f"{name}_c" for name in DETECTOR_CAPACITORS], where)))
@@ -409,7 +444,7 @@ def run_detector(header, netlist, folder, temp, vdd, rest_v):
         "law_amplitudes_v": np.array(LAW_AMPLITUDES_MV) * 1e-3,
         # rise of det_main over det_rep: the transient's mean difference less the
         # operating point's (det_main - det_rep = -offset)
-        "law_rise_v": np.array(laws) + nominal * 1e-3,
+        "law_rise_v": np.array(laws) + nominal * 1e-3 if law else None,
         "coupling": coupling,
         "detector_gain_125k": gain_125k,
         "capacitors_f": capacitors,

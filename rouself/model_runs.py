@@ -34,6 +34,22 @@ class Blocks:
             trip_mv=self.amp["comparator_trip_v"] * 1e3)
 
 
+def trim_figures(root, header, netlist, folder, temp, vdd):
+    """The model's trim step figures alone, from the detector's offsets at every code."""
+    os.makedirs(folder, exist_ok=True)
+    amp = blocks.run_amplifier(root, header, netlist, folder, temp, vdd)
+    detector = blocks.run_detector(header, netlist, folder, temp, vdd, amp["amp_rest_v"],
+                                   law=False)
+    offsets = detector["offsets_mv"]
+    return {
+        "offset_code0_mv": float(offsets[0]),
+        "offset_code15_mv": float(offsets[blocks.NOMINAL_CODE]),
+        "offset_code31_mv": float(offsets[-1]),
+        "trim_step_mv": float((offsets[0] - offsets[-1]) / (len(offsets) - 1)),
+        "trim_dnl_lsb": model.trim_dnl_lsb(offsets),
+    }
+
+
 def run(root, header, netlist, folder, temp, vdd):
     """Blocks at the trim condition and at the corner; one run where they agree."""
     trim_blocks = Blocks(root, header, netlist, os.path.join(folder, "model_trim"),
