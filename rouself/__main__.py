@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from . import manchester, mismatch, model, model_runs, trim
+from . import blocks, manchester, mismatch, model, model_runs, trim
 from .ngspice import SimulationError
 from .receiver import (BURST_LEVEL, BURST_S, BURST_START_S, OVERLOAD_FRAME_START_S,
                        PATTERN_START_S, SHORT_BITS, TRIM_TEMP, TRIM_VDD, Receiver,
@@ -336,15 +336,6 @@ CODE_CHANGE_S = 60e-3
 SETTLE_TOLERANCE_V = {"amp_out": 2e-3, "det_main": 0.5e-3, "det_rep": 0.5e-3}
 
 
-def _columns(path, count):
-    if not os.path.exists(path):
-        raise SystemExit(f"{path} was not written by the deck")
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] != 2 * count:
-        raise SystemExit(f"{path}: expected {2 * count} columns, found {table.shape[1]}")
-    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
-
-
 def settle_time(times, traces, targets, tolerances, stop_s):
     """Last time inside [0, stop_s] at which any trace lies outside its band."""
     inside = times <= stop_s
@@ -357,12 +348,12 @@ def settle_time(times, traces, targets, tolerances, stop_s):
 
 
 def startup_post(folder):
-    _, operating = _columns(os.path.join(folder, "startup_op.dat"), 4)
+    _, operating = blocks.read_columns(os.path.join(folder, "startup_op.dat"), 4)
     targets = dict(zip(("amp_out", "det_main", "det_rep"), (float(v[-1]) for v in operating)))
     vdd = float(operating[3][-1])
     worst_settle, total_toggles = 0.0, 0
     for ramp in ("10us", "10ms"):
-        times, (data, supply, amp_out, det_main, det_rep, hold) = _columns(
+        times, (data, supply, amp_out, det_main, det_rep, hold) = blocks.read_columns(
             os.path.join(folder, f"startup_{ramp}.dat"), 6)
         traces = {"amp_out": amp_out, "det_main": det_main, "det_rep": det_rep}
         settle = settle_time(times, traces, targets, SETTLE_TOLERANCE_V, CODE_CHANGE_S)

@@ -237,7 +237,8 @@ _WIRE = re.compile(r"^(c\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)", re.IGNORECASE)
 def subcircuit_lines(netlist_path, name):
     with open(netlist_path) as source:
         text = source.read()
-    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
         raise SimulationError(f"{netlist_path}: no subcircuit {name}")
     lines, pending = [], ""
@@ -264,16 +265,18 @@ def amplifier_parts(netlist_path):
     for line in subcircuit_lines(netlist_path, "amp"):
         device = _DEVICE.match(line)
         if device:
-            instance, pins, model = device.group(1).lower(), device.group(2).split(), device.group(3)
-            nets = [pin.lower() for pin in pins]
-            if model == "sky130_fd_pr__nfet_01v8" and nets[1] == "x" and "out" in (nets[0], nets[2]):
+            instance, model = device.group(1).lower(), device.group(3)
+            nets = [pin.lower() for pin in device.group(2).split()]
+            drives_out = len(nets) > 2 and "out" in (nets[0], nets[2])
+            if model == "sky130_fd_pr__nfet_01v8" and nets[1] == "x" and drives_out:
                 parts["input_n"].append(instance)
-            elif model == "sky130_fd_pr__pfet_01v8" and nets[1] == "pgate" and "out" in (nets[0], nets[2]):
+            elif model == "sky130_fd_pr__pfet_01v8" and nets[1] == "pgate" and drives_out:
                 parts["input_p"].append(instance)
             elif model == "sky130_fd_pr__cap_mim_m3_1":
                 pair = frozenset(nets[:2])
                 key = {frozenset(("x", "in")): "ci", frozenset(("x", "rfm")): "x_arm",
-                       frozenset(("fb", "rfm")): "fb_arm", frozenset(("x", "pgate")): "pgate"}.get(pair)
+                       frozenset(("fb", "rfm")): "fb_arm",
+                       frozenset(("x", "pgate")): "pgate"}.get(pair)
                 if key:
                     parts[key].append(instance)
             continue
@@ -283,7 +286,8 @@ def amplifier_parts(netlist_path):
             wires[pair] = wires.get(pair, 0.0) + float(wire.group(4))
     for key, found in parts.items():
         if not found:
-            raise SimulationError(f"{netlist_path}: amplifier has no {key.replace('_', ' ')} device")
+            words = key.replace("_", " ")
+            raise SimulationError(f"{netlist_path}: amplifier has no {words} device")
     return parts, wires
 
 
@@ -346,11 +350,13 @@ def run_deck(deck_text, folder, name):
            if re.search(r"(^|\s)(error|fatal|singular matrix|timestep too small|"
                         r"could not find|no such vector|unknown subckt)", line, re.IGNORECASE)]
     if result.returncode != 0 or bad:
-        raise SimulationError(f"{deck}: ngspice failed ({result.returncode}): " + "; ".join(bad[:3]))
+        raise SimulationError(f"{deck}: ngspice failed ({result.returncode}): "
+                              + "; ".join(bad[:3]))
     return figures(result.stdout)
 
 
-def _table(path, columns):
+def read_columns(path, columns):
+    """A wrdata file of real vectors, each written beside its own copy of the scale."""
     if not os.path.exists(path):
         raise SimulationError(f"{path} was not written")
     table = np.loadtxt(path, ndmin=2)
@@ -380,10 +386,13 @@ def run_amplifier(root, header, netlist, folder, temp, vdd):
     comparator = COMPARATOR_DECK.format(header=header, netlist=netlist, root=root, folder=folder,
                                         temp=temp, vdd=vdd, common=f"{det_rest_v:.6g}")
     found.update(run_deck(comparator, folder, "model_comparator"))
-    frequency, (gain_db, phase_deg, cin_pf) = _table(os.path.join(folder, "amp_ac.dat"), 3)
-    noise_frequency, (noise,) = _table(os.path.join(folder, "amp_noise.dat"), 1)
-    comparator_frequency, (stage1,) = _table(os.path.join(folder, "comparator_ac.dat"), 1)
-    _, (comparator_noise,) = _table(os.path.join(folder, "comparator_noise.dat"), 1)
+    def table(name, columns):
+        return read_columns(os.path.join(folder, name), columns)
+
+    frequency, (gain_db, phase_deg, cin_pf) = table("amp_ac.dat", 3)
+    noise_frequency, (noise,) = table("amp_noise.dat", 1)
+    comparator_frequency, (stage1,) = table("comparator_ac.dat", 1)
+    _, (comparator_noise,) = table("comparator_noise.dat", 1)
     gain_125k, bandwidth_hz, corner_hz, coil_noise_v, trip_v, amp_rest_v = _require(
         found, ["gain_125k", "bandwidth_hz", "corner_hz", "coil_noise_v", "trip_v", "amp_rest_v"],
         where)
@@ -405,7 +414,8 @@ def run_amplifier(root, header, netlist, folder, temp, vdd):
         "cf_f": x_arm * fb_arm / (x_arm + fb_arm) + wire("x", "fb"),
         "cg_f": (_sum(found, "input_n", "cgg", count["input_n"])
                  + coupling_p * cgg_p / (coupling_p + cgg_p) + x_other),
-        "gm_s": _sum(found, "input_n", "gm", count["input_n"]) + _sum(found, "input_p", "gm", count["input_p"]),
+        "gm_s": (_sum(found, "input_n", "gm", count["input_n"])
+                 + _sum(found, "input_p", "gm", count["input_p"])),
         "current_a": _sum(found, "input_n", "id", count["input_n"]),
         "coil_noise_v": coil_noise_v,
         "comparator_trip_v": trip_v,
@@ -436,7 +446,7 @@ def run_detector(header, netlist, folder, temp, vdd, rest_v, law=True):
     coupling, gain_125k = _require(found, ["coupling_125k", "detector_gain_125k"], where)
     capacitors = dict(zip(DETECTOR_CAPACITORS, _require(
         found, [f"{name}_c" for name in DETECTOR_CAPACITORS], where)))
-    frequency, (detector_gain,) = _table(os.path.join(folder, "detector_ac.dat"), 1)
+    frequency, (detector_gain,) = read_columns(os.path.join(folder, "detector_ac.dat"), 1)
     nominal = offsets[NOMINAL_CODE]
     return {
         "temp": temp, "vdd": vdd,

@@ -24,7 +24,8 @@ class ModelError(ValueError):
 
 def _positive(name, *values):
     for value in values:
-        if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value) and value > 0):
+        number = isinstance(value, (int, float, np.floating))
+        if not (number and math.isfinite(value) and value > 0):
             raise ModelError(f"{name} must be a positive number, not {value!r}")
 
 
@@ -170,7 +171,8 @@ class Condition:
     def __post_init__(self):
         _positive("gain, coupling and slope factor", self.gain, self.coupling, self.slope_factor)
         self.offsets_mv = np.asarray(self.offsets_mv, float)
-        if self.offsets_mv.shape != (trim.TOP_CODE + 1,) or not np.all(np.isfinite(self.offsets_mv)):
+        shape = (trim.TOP_CODE + 1,)
+        if self.offsets_mv.shape != shape or not np.all(np.isfinite(self.offsets_mv)):
             raise ModelError(f"offsets must hold one finite value for each of the "
                              f"{trim.TOP_CODE + 1} codes")
         if not math.isfinite(self.trip_mv):
@@ -297,7 +299,8 @@ def comparator_input_noise(temp_c, amp_noise, detector_gain, stage1, comparator_
     comparator_density = np.asarray(comparator_noise, float)
     if comparator_density.shape != comparator_frequency.shape:
         raise ModelError("comparator noise and gain must share one frequency vector")
-    comparator = integrate.trapezoid((comparator_density / stage_gain[0]) ** 2, comparator_frequency)
+    comparator = integrate.trapezoid((comparator_density / stage_gain[0]) ** 2,
+                                     comparator_frequency)
 
     for name in ("coupling_main", "coupling_rep", "hold_main", "hold_rep"):
         if name not in capacitors:

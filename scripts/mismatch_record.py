@@ -43,7 +43,8 @@ def header_temp(folder):
 
 def load_offsets(out, expected):
     samples = {}
-    for path in glob.glob(os.path.join(out, "offsets", "spec", "offsets", "*", mismatch.OFFSETS_FILE)):
+    pattern = os.path.join(out, "offsets", "spec", "offsets", "*", mismatch.OFFSETS_FILE)
+    for path in glob.glob(pattern):
         number = sample_number(os.path.dirname(path))
         if number is not None:
             samples[number] = mismatch.load_json(path)
@@ -103,7 +104,8 @@ def plot(path, results, transistor, run):
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.8))
     untrimmed = [result["untrimmed_mv"] for result in results.values()]
-    trimmed = [result["thresholds"]["27"] for result in results.values() if result["code"] is not None]
+    trimmed = [result["thresholds"]["27"] for result in results.values()
+               if result["code"] is not None]
     bins = np.linspace(0, max(4.0, max(untrimmed) + 0.2), 41)
     left.hist(untrimmed, bins=bins, alpha=0.6, label="code 15, untrimmed")
     left.hist(trimmed, bins=bins, alpha=0.6, label="trimmed code")
@@ -163,6 +165,9 @@ def main():
             "draw_mv": sample["draw_difference_mv"],
         }
 
+    def column(name):
+        return [result[name] for result in results.values()]
+
     trimmed = {number: result for number, result in results.items() if result["code"] is not None}
     rejected = sorted(set(results) - set(trimmed))
     seeds = sorted(int(result["seed"]) for result in results.values())
@@ -172,7 +177,8 @@ def main():
         "## Method", "",
         f"Mismatch samples 1 to {arguments.samples} of the offsets bench (mismatch/mismatch.toml) "
         f"ran at tt, 1.8 V, with ngspice seeds {seeds[0]} to {seeds[-1]} (sample k draws seed k, "
-        "as in the threshold_mismatch row). Each sample is the whole receiver deck of the threshold "
+        "as in the threshold_mismatch row). Each sample is the whole receiver deck of the "
+        "threshold "
         "bench, so every device takes the same draw as in that bench. The replica's offset "
         "(det_rep less det_main, no carrier) is read from the operating point at every code at "
         "0, 27 and 70 C. The comparator's trip point is found at code 15 by a DC sweep of a "
@@ -188,11 +194,10 @@ def main():
         "Untrimmed figures at 27 C, code 15, over the samples:", "",
         "| Figure | Mean | Sigma | Least | Greatest | Unit |",
         "|---|---|---|---|---|---|",
-        stats_row("replica offset", [result["offset_mv"] for result in results.values()], "mV"),
-        stats_row("comparator trip point", [result["trip_mv"] for result in results.values()], "mV"),
-        stats_row("margin, offset plus trip", [result["margin_mv"] for result in results.values()], "mV"),
-        stats_row("threshold at code 15 (model)",
-                  [result["untrimmed_mv"] for result in results.values()], "mV peak"),
+        stats_row("replica offset", column("offset_mv"), "mV"),
+        stats_row("comparator trip point", column("trip_mv"), "mV"),
+        stats_row("margin, offset plus trip", column("margin_mv"), "mV"),
+        stats_row("threshold at code 15 (model)", column("untrimmed_mv"), "mV peak"),
         "",
         "A threshold of 0 at code 15 is a sample whose data is high with no carrier at that code.",
         "", "## After trim", "",
@@ -266,7 +271,8 @@ def main():
         value = condition.threshold_mv(boundary)
         lines += ["", f"In sample {number} the model trims to code {result['code']} and the "
                   f"transistors to {', '.join(map(str, sorted(codes)))}. The model's threshold at "
-                  f"code {boundary} and 27 C is {value:.3f} mV, {abs(value - trim.TARGET_MV):.3f} mV "
+                  f"code {boundary} and 27 C is {value:.3f} mV, "
+                  f"{abs(value - trim.TARGET_MV):.3f} mV "
                   f"from the trim carrier of {trim.TARGET_MV} mV, so an error of that size in the "
                   "model moves the code by one and the threshold by a step."]
 

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from rouself import __main__ as benches
+from rouself.ngspice import SimulationError
 from rouself.receiver import threshold_search
 
 
@@ -103,7 +104,7 @@ def test_posts_fail_on_missing_or_garbled_records(tmp_path):
     garbled.write_text("0 0\n1 1\n")
     with pytest.raises(SystemExit):
         benches.function_post(str(garbled))
-    with pytest.raises(SystemExit):
+    with pytest.raises(SimulationError):
         benches.startup_post(str(tmp_path))
 
 

@@ -15,7 +15,8 @@ def nominal_record(temp, offset_shift_mv=0.0):
 
 
 def nominal():
-    return {"0": nominal_record(0.0, -0.1), "27": nominal_record(27.0), "70": nominal_record(70.0, 0.2)}
+    return {"0": nominal_record(0.0, -0.1), "27": nominal_record(27.0),
+            "70": nominal_record(70.0, 0.2)}
 
 
 def sample_from(records, shift_mv=0.0, trip_mv=0.0):

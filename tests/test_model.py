@@ -40,7 +40,8 @@ def test_feedback_noise_is_kt_over_gain_squared_and_cf():
 def test_pair_density_scales_with_the_capacitive_divider():
     # 4 q I / gm^2 times ((3 + 1 + 1) / 3)^2
     expected = 4 * 1.602176634e-19 * 1e-6 / (40e-6) ** 2 * (5 / 3) ** 2
-    assert model.pair_density_v2(1e-6, 40e-6, 3e-12, 1e-12, 1e-12) == pytest.approx(expected, rel=1e-9)
+    assert model.pair_density_v2(1e-6, 40e-6, 3e-12, 1e-12, 1e-12) == pytest.approx(expected,
+                                                                            rel=1e-9)
     assert model.pair_density_v2(1e-6, 40e-6, 3e-12, 1e-12, 0.0) == pytest.approx(
         expected * (4 / 5) ** 2, rel=1e-9)
 
@@ -150,7 +151,8 @@ def test_threshold_meets_the_margin_of_offset_and_trip():
 def test_threshold_rises_with_offset_and_falls_with_gain():
     part = condition()
     assert part.threshold_mv(10) > part.threshold_mv(15) > part.threshold_mv(20)
-    assert condition(gain=24.0).threshold_mv(15) == pytest.approx(part.threshold_mv(15) / 2, rel=0.02)
+    doubled = condition(gain=24.0)
+    assert doubled.threshold_mv(15) == pytest.approx(part.threshold_mv(15) / 2, rel=0.02)
 
 
 def test_threshold_is_zero_when_data_is_high_without_carrier():
