@@ -222,10 +222,15 @@ def trimmed_threshold(at_trim, at_corner):
     return code, at_corner.threshold_mv(code)
 
 
+def mean_trim_step(offsets_mv):
+    """Offset span from code 0 to the top code over the number of steps."""
+    return float((offsets_mv[0] - offsets_mv[-1]) / (len(offsets_mv) - 1))
+
+
 def trim_dnl_lsb(offsets_mv):
     """Worst departure of one code's step from the mean step, in mean steps."""
     steps = -np.diff(np.asarray(offsets_mv, float))
-    mean = (offsets_mv[0] - offsets_mv[-1]) / (len(offsets_mv) - 1)
+    mean = mean_trim_step(offsets_mv)
     if not mean > 0:
         raise ModelError("the offset must fall from code 0 to the top code")
     return float(np.max(np.abs(steps / mean - 1)))

@@ -45,7 +45,7 @@ def trim_figures(root, header, netlist, folder, temp, vdd):
         "offset_code0_mv": float(offsets[0]),
         "offset_code15_mv": float(offsets[blocks.NOMINAL_CODE]),
         "offset_code31_mv": float(offsets[-1]),
-        "trim_step_mv": float((offsets[0] - offsets[-1]) / (len(offsets) - 1)),
+        "trim_step_mv": model.mean_trim_step(offsets),
         "trim_dnl_lsb": model.trim_dnl_lsb(offsets),
     }
 
@@ -90,7 +90,7 @@ def figures(trim_blocks, corner_blocks):
         "offset_code15_mv": float(corner.offsets_mv[blocks.NOMINAL_CODE]),
         "offset_at_code_mv": float(corner.offsets_mv[code]),
         "trip_mv": corner.trip_mv,
-        "trim_step_mv": float((corner.offsets_mv[0] - corner.offsets_mv[-1]) / 31),
+        "trim_step_mv": model.mean_trim_step(corner.offsets_mv),
         "trim_dnl_lsb": model.trim_dnl_lsb(corner.offsets_mv),
         "cin_pf": amp["cin_pf"],
         "bandwidth_khz": amp["bandwidth_hz"] / 1e3,

@@ -177,6 +177,7 @@ def test_model_trim_lands_in_the_window():
 
 def test_trim_dnl_of_a_uniform_and_a_broken_dac():
     uniform = 6.0 - 0.3 * np.arange(32)
+    assert model.mean_trim_step(uniform) == pytest.approx(0.3)
     assert model.trim_dnl_lsb(uniform) == pytest.approx(0.0, abs=1e-12)
 
     # one step of three LSB, the others shrunk so that the span holds
