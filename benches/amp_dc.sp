@@ -5,6 +5,7 @@
 .include ../cells/amp.spice
 .include ../cells/detector.spice
 .include ../cells/bias.spice
+.include harness.spice
 
 * ----------------------------------------------------------------------------
 * Supply and reference
@@ -21,7 +22,6 @@ xcmp_diode ibn_cmp ibn_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.
 * ----------------------------------------------------------------------------
 * Quiet coil, amplifier on its own supply pin
 * ----------------------------------------------------------------------------
-.param c_macro = 2.75p
 vemf   emf 0 dc 0 ac 1
 rloss  lf_in_r emf 282.8
 lcoil  lf_in_r lf_in 7.2m

@@ -6,9 +6,10 @@
 * Coil: 7.2 mH, Q = 20 at 125 kHz
 * ----------------------------------------------------------------------------
 * The tuning capacitor is 225 pF less the macro's input capacitance, taken
-* from the amp_ac run at tt_1v80_27c (cin_pf), so the tank resonates at
+* from the amp_ac run at tt_1v80_27c with the amplifier extracted (cin_pf,
+* 3.17 pF in the CI run of commit 7fe207d), so the tank resonates at
 * 125 kHz with the macro attached.
-.param c_macro = 2.86p
+.param c_macro = 3.17p
 .subckt coil emf lf_in vss
 rloss emf   tap   282.8
 lcoil tap   lf_in 7.2m

@@ -365,6 +365,16 @@ named.
   on the extracted amplifier the offset was 430 mV (overload case run alone
   at ss). Not fixed; the row is listed in signoff/pending.
 
+5.10 Tuning capacitance from the schematic amplifier
+  The coil's tuning capacitor took the macro's input capacitance as
+  2.86 pF, a figure of the schematic amplifier, and amp_dc held 2.75 pF of
+  its own. With the amplifier extracted, amp_ac reads 3.17 pF at
+  tt_1v80_27c (2.78 at ff_1v98_70c, 3.59 at ss_1v62_0c; CI run of 7fe207d),
+  so the tank sat 0.07 % above 125 kHz, well inside its 5 % bandwidth, and
+  no row moved far enough to fail; the datasheet's tuning table showed the
+  difference. benches/harness.spice now holds 3.17 pF and amp_dc takes it
+  from there.
+
 6 Error and noise model
 =======================
 
