@@ -373,7 +373,8 @@ named.
   so the tank sat 0.07 % above 125 kHz, well inside its 5 % bandwidth, and
   no row moved far enough to fail; the datasheet's tuning table showed the
   difference. benches/harness.spice now holds 3.17 pF and amp_dc takes it
-  from there.
+  from there. In the CI run of 0adfced, with the fix, the same rows hold
+  and the same rows miss as before it.
 
 6 Error and noise model
 =======================

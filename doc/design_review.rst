@@ -66,7 +66,7 @@ the typical corner. Results name the run that made them (schematic, ngspice 45,
      - high
      - Device areas for 1 mV of offset sigma, 2 pF coupling, 0.32 mV step.
      - Row threshold_mismatch, and a run with a 3-sigma offset on one
-       comparator input. In the CI run of commit 32383c3, ten mismatch samples trimmed at 27 C gave 1.239 to 1.609 mV at 0 and 70 C; with +3 mV on the comparator input the code was 7 and the threshold 1.125 and 1.569 mV, with -3 mV the code was 25 and the threshold 1.216 and 1.529 mV: met. The 100-sample sweep outside CI is not run yet and stands in the pending list.
+       comparator input. In the CI run of commit 32383c3, ten mismatch samples trimmed at 27 C gave 1.239 to 1.609 mV at 0 and 70 C; with +3 mV on the comparator input the code was 7 and the threshold 1.125 and 1.569 mV, with -3 mV the code was 25 and the threshold 1.216 and 1.529 mV: met. The 100-sample record of ``make mismatch`` on commit 0adfced (doc/mismatch.md): untrimmed offset sigma 0.65 mV and trip-point sigma 0.68 mV; after trim 0 of 100 samples outside 1.0 to 2.0 mV at 0, 27 and 70 C (1.068 to 1.661 mV): met. In the CI run of commit 0adfced, with the amplifier extracted, the part with -3 mV trims to code 26 and reads 0.94 mV at 70 C: not met, pending (design note 5.8).
    * - R7
      - amp_out's start-up step reaches the main gate 53 us before the
        replica's, so data toggles at power-up.
@@ -194,8 +194,12 @@ is named.
        from .noise alone misses the gate resistors' 42 uV.
      - medium
      - The model adds the gate resistors' and hold nodes' kT/C by hand.
-     - Not covered yet: the model belongs to the third step and stands in
-       signoff/pending as model.
+     - ``model`` (row model_threshold), CI run of commit 0adfced: the model
+       adds kT/C of the coupling capacitors by hand, 64.1, 57.8 and 72.9 uV
+       rms at the comparator's input, beside the hold capacitors' 28.1, 26.5
+       and 30.6 uV, and tests/test_model.py checks that term against a known
+       answer. The model's threshold is within 0.019, 0.003 and 0.003 mV of
+       the transistors' against 0.25 mV: met.
    * - R16
      - A gate referred to the middle node carries about 18.5 pA, so x would
        take over 100 ms to reach its operating point at power-up.
