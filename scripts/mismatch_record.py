@@ -178,9 +178,9 @@ def main():
         f"Mismatch samples 1 to {arguments.samples} of the offsets bench (mismatch/mismatch.toml) "
         f"ran at tt, 1.8 V, with ngspice seeds {seeds[0]} to {seeds[-1]} (sample k draws seed k, "
         "as in the threshold_mismatch row). Each sample is the whole receiver deck of the "
-        "threshold "
-        "bench, so every device takes the same draw as in that bench. The replica's offset "
-        "(det_rep less det_main, no carrier) is read from the operating point at every code at "
+        "threshold bench, so every device takes the same draw as in that bench. The replica's "
+        "offset (det_rep less det_main, no carrier) is read from the operating point at every "
+        "code at "
         "0, 27 and 70 C. The comparator's trip point is found at code 15 by a DC sweep of a "
         "source in series with its inp, in a copy of the macro that only this bench uses.", "",
         "The copy was checked against the plain receiver in every sample: the offset at code 15 "

@@ -40,8 +40,8 @@ def test_feedback_noise_is_kt_over_gain_squared_and_cf():
 def test_pair_density_scales_with_the_capacitive_divider():
     # 4 q I / gm^2 times ((3 + 1 + 1) / 3)^2
     expected = 4 * 1.602176634e-19 * 1e-6 / (40e-6) ** 2 * (5 / 3) ** 2
-    assert model.pair_density_v2(1e-6, 40e-6, 3e-12, 1e-12, 1e-12) == pytest.approx(expected,
-                                                                            rel=1e-9)
+    assert model.pair_density_v2(1e-6, 40e-6, 3e-12, 1e-12, 1e-12) == pytest.approx(
+        expected, rel=1e-9)
     assert model.pair_density_v2(1e-6, 40e-6, 3e-12, 1e-12, 0.0) == pytest.approx(
         expected * (4 / 5) ** 2, rel=1e-9)
 
