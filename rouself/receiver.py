@@ -9,6 +9,7 @@ import time
 import numpy as np
 
 from . import manchester
+from .trim import TARGET_MV
 from .ngspice import Session, SimulationError
 
 PATTERN_START_S = 0.5e-3
@@ -298,7 +299,7 @@ class Receiver:
         return time.monotonic() - self.started
 
 
-def threshold_search(receiver, code, start_mv=1.45, resolution_mv=0.01,
+def threshold_search(receiver, code, start_mv=TARGET_MV, resolution_mv=0.01,
                      low_limit_mv=0.1, high_limit_mv=10.0):
     """Smallest steady carrier that wakes the receiver, by bracketing and bisection.
 

@@ -13,7 +13,7 @@
 
 from dataclasses import dataclass, field
 
-TARGET_MV = 1.45
+TARGET_MV = 1.65
 DWELL_S = 1e-3
 READ_S = 0.2e-3
 BITS = 5

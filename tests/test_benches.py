@@ -35,11 +35,18 @@ def test_threshold_search_gives_up_outside_its_range():
     (1.587, 1.59, 6), (0.105, 0.11, 9), (9.995, 10.0, 18)])
 def test_threshold_search_finds_the_grid_point_above_the_threshold(threshold_mv, expected_mv,
                                                                     most_trials):
-    found, trials = threshold_search(FakeReceiver(threshold_mv), code=15)
+    found, trials = threshold_search(FakeReceiver(threshold_mv), code=15, start_mv=1.45)
     assert found == expected_mv
     assert (round(expected_mv - 0.01, 9), False) in trials
     assert (expected_mv, True) in trials
     assert len(trials) <= most_trials
+
+
+def test_threshold_search_starts_at_the_trim_target():
+    from rouself.trim import TARGET_MV
+    found, trials = threshold_search(FakeReceiver(1.587), code=15)
+    assert trials[0] == (TARGET_MV, True)
+    assert found == 1.59
 
 
 def test_threshold_search_gives_up_at_its_limits():

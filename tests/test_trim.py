@@ -48,7 +48,19 @@ def test_trim_finds_the_lowest_waking_code(offset_mv):
 
 
 def test_nominal_part_lands_near_code_15():
-    assert trim.trim(ModelPart(0.0)).code == 16
+    assert trim.trim(ModelPart(0.0)).code == 15
+
+
+def test_target_keeps_three_millivolt_parts_inside_the_window():
+    # A trimmed threshold lands within one step below the target at 27 C. A
+    # part with 3 mV of comparator offset then drifts by 0.52 mV from 0 to
+    # 70 C, in proportion to absolute temperature, either way round.
+    step_mv, drift_mv = 0.32, 0.52
+    cold = drift_mv * (27 - 0) / 70
+    hot = drift_mv * (70 - 27) / 70
+    for low_mv, high_mv in ((-cold, hot), (-hot, cold)):
+        assert trim.TARGET_MV - step_mv + low_mv > 1.0
+        assert trim.TARGET_MV + high_mv < 2.0
 
 
 def test_stuck_high_part_is_rejected():
