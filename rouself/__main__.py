@@ -12,8 +12,8 @@ import numpy as np
 from . import blocks, manchester, mismatch, model, model_runs, trim
 from .ngspice import SimulationError
 from .receiver import (BURST_LEVEL, BURST_S, BURST_START_S, OVERLOAD_FRAME_START_S,
-                       PATTERN_START_S, SHORT_BITS, TRIM_TEMP, TRIM_VDD, Receiver,
-                       threshold_search)
+                       PATTERN_START_S, SHORT_BITS, TRIM_TEMP, TRIM_VDD, WEAK_FRAME_START_S,
+                       Receiver, threshold_search)
 
 PATTERN = "tests/cases/pattern.txt"
 
@@ -158,8 +158,9 @@ def condition_bench():
 # ----------------------------------------------------------------------------
 
 CHAIN_CARRIERS_MV = (4.0, 0.4, 10.0, 20.0)
-SHORT_CARRIERS_MV = (50.0, 100.0)
+SHORT_CARRIERS_MV = (50.0, 100.0, 300.0)
 OVERLOAD_FRAME_MV = 4.0
+WEAK_BURST_MV = 4.0
 DIAGNOSTIC_TRACES = ("v(xmacro.amp_out)", "v(xmacro.det_main)", "v(xmacro.det_rep)")
 
 
@@ -178,6 +179,18 @@ def _frame_figures(label, times, data, vdd, bits, chip_sequence, start_s=None):
         print(f"width_{label}: pulse count differs from the frame")
     else:
         print(f"width_error_{label}_us = {manchester.worst(errors) * 1e6:.1f}")
+
+
+def _burst_figures(label, times, data, vdd, burst_end_s, frame_start_s):
+    """Fall of the burst's own pulse, and wake-ups between the burst and the frame."""
+    level, fall_s, rises = manchester.after_burst(times, data, vdd, burst_end_s, frame_start_s)
+    if not level:
+        print(f"{label}: data already low at the burst's end")
+    elif fall_s is None:
+        print(f"{label}: data still high at the frame's start")
+    else:
+        print(f"{label}: data fell {fall_s * 1e6:.0f} us after the burst's end")
+    print(f"wakes_after_burst_{label} = {rises}")
 
 
 RECOVERY_BAND_V = {"amp_out": 2e-3, "det_main - det_rep": 0.5e-3}
@@ -214,6 +227,7 @@ def _diagnostics(label, times, traces, instants, recovery=None):
 
 
 def chain(plot_path=None):
+    """The 16-bit frame at 4, 0.4, 10 and 20 mV on a trimmed part."""
     receiver, temp, vdd = _open_receiver()
     code = _trimmed(receiver)
     if code is None:
@@ -230,8 +244,22 @@ def chain(plot_path=None):
             print(f"toggles_{_quiet_label(carrier_mv)} = {count}")
             continue
         _frame_figures(_label(carrier_mv), times, data, vdd, bits, receiver.chips)
+    _report_time(receiver)
+    if plot_path:
+        _plot_chain(plot_path, records, vdd)
+    return 0
 
-    short_bits = bits[:SHORT_BITS]
+
+def chain_strong():
+    """Short frames at strong carriers, and a weak frame after a strong or a weak burst."""
+    receiver, temp, vdd = _open_receiver()
+    code = _trimmed(receiver)
+    if code is None:
+        return 0
+    receiver.set_conditions(temp, vdd)
+    short_bits = receiver.pattern_bits[:SHORT_BITS]
+    burst_end = BURST_START_S + BURST_S
+
     for carrier_mv in SHORT_CARRIERS_MV:
         times, data, extra = receiver.short_pattern(code, carrier_mv, DIAGNOSTIC_TRACES)
         label = _label(carrier_mv)
@@ -240,19 +268,28 @@ def chain(plot_path=None):
         _diagnostics(label, times, extra,
                      {"rest": PATTERN_START_S, "end of first gap": first_gap_end})
 
+    # strong burst, then the weak frame
     times, data, extra = receiver.overload(code, OVERLOAD_FRAME_MV, DIAGNOSTIC_TRACES)
-    burst_end = BURST_START_S + BURST_S
     print(f"overload: {OVERLOAD_FRAME_MV * BURST_LEVEL:g} mV for {BURST_S * 1e3:g} ms, then "
           f"the first {SHORT_BITS} bits at {OVERLOAD_FRAME_MV:g} mV from "
           f"{OVERLOAD_FRAME_START_S * 1e3:g} ms")
     _frame_figures("overload", times, data, vdd, short_bits, None,
                    start_s=OVERLOAD_FRAME_START_S - manchester.CHIP_S / 2)
+    _burst_figures("overload", times, data, vdd, burst_end, OVERLOAD_FRAME_START_S)
     _diagnostics("overload", times, extra, {"rest": BURST_START_S, "burst end": burst_end,
                                             "frame start": OVERLOAD_FRAME_START_S},
                  recovery=(burst_end, OVERLOAD_FRAME_START_S))
+
+    # weak burst and one separation bit, then the frame
+    times, data, extra = receiver.weak_burst(code, WEAK_BURST_MV, DIAGNOSTIC_TRACES)
+    print(f"weak burst: {WEAK_BURST_MV:g} mV for {BURST_S * 1e3:g} ms, then the first "
+          f"{SHORT_BITS} bits at {WEAK_BURST_MV:g} mV from {WEAK_FRAME_START_S * 1e3:g} ms")
+    _frame_figures("weak_burst", times, data, vdd, short_bits, None,
+                   start_s=WEAK_FRAME_START_S - manchester.CHIP_S / 2)
+    _burst_figures("weak_burst", times, data, vdd, burst_end, WEAK_FRAME_START_S)
+    _diagnostics("weak_burst", times, extra, {"rest": BURST_START_S, "burst end": burst_end,
+                                              "frame start": WEAK_FRAME_START_S})
     _report_time(receiver)
-    if plot_path:
-        _plot_chain(plot_path, records, vdd)
     return 0
 
 
@@ -388,6 +425,7 @@ def main(argv=None):
     commands.add_parser("model-trim")
     chain_parser = commands.add_parser("chain")
     chain_parser.add_argument("--plot")
+    commands.add_parser("chain-strong")
     post_parser = commands.add_parser("function-post")
     post_parser.add_argument("record", nargs="?", default=None)
     commands.add_parser("pattern-spice")
@@ -404,6 +442,8 @@ def main(argv=None):
             return model_trim_bench()
         if arguments.command == "chain":
             return chain(arguments.plot or os.environ.get("ROUSELF_PLOT"))
+        if arguments.command == "chain-strong":
+            return chain_strong()
         if arguments.command == "function-post":
             record = arguments.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."),
                                                       "function.dat")

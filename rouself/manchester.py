@@ -124,6 +124,29 @@ def toggles(times, volts, vdd, start_s, stop_s):
     return level + len(rising) + len(falling)
 
 
+def window_edges(times, volts, vdd, start_s, stop_s):
+    """edges() of the part of the record from start_s to stop_s."""
+    times, volts = _checked(times, volts, vdd)
+    if not (times[0] <= start_s < stop_s <= times[-1]):
+        raise MeasurementError(f"window {start_s}..{stop_s} s lies outside the record "
+                               f"{times[0]}..{times[-1]} s")
+    inside = (times >= start_s) & (times <= stop_s)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"window {start_s}..{stop_s} s holds fewer than two points")
+    return edges(times[inside], volts[inside], vdd)
+
+
+def after_burst(times, volts, vdd, burst_end_s, frame_start_s):
+    """The pin between a carrier burst's end and the next frame's start.
+
+    Returns (level at the burst's end, delay from the burst's end to the first
+    falling edge or None, count of rising edges in the window).
+    """
+    level, rising, falling = window_edges(times, volts, vdd, burst_end_s, frame_start_s)
+    fall_s = float(falling[0] - burst_end_s) if level and falling.size else None
+    return level, fall_s, len(rising)
+
+
 def majority_high(times, volts, vdd, start_s, stop_s):
     """True when the pin spends more than half of the window above vdd/2."""
     times, volts = _checked(times, volts, vdd)

@@ -26,6 +26,13 @@ BURST_S = 2e-3
 BURST_LEVEL = 25.0
 OVERLOAD_FRAME_START_S = BURST_START_S + BURST_S + 1e-3
 OVERLOAD_RECORD_S = OVERLOAD_FRAME_START_S + SHORT_BITS * 2 * 250e-6 + 0.5e-3
+
+# Weak burst: a 2 ms carrier at the frame's own level, then one separation bit
+# with no carrier (0.5 ms at 2 kbps) ahead of the short frame.
+WEAK_GAP_S = 0.5e-3
+WEAK_FRAME_START_S = BURST_START_S + BURST_S + WEAK_GAP_S
+WEAK_RECORD_S = WEAK_FRAME_START_S + SHORT_BITS * 2 * 250e-6 + 0.5e-3
+
 # 50 points a carrier period. At tt_1v80_27c the threshold was 1.322 mV with
 # 160 ns steps and 1.314 mV with 80 ns, and the run took 229 s against 408 s.
 STEP_S = 160e-9
@@ -113,6 +120,8 @@ def _envelopes(pattern_bits):
         "short": manchester.envelope_points(short, PATTERN_START_S),
         "overload": manchester.overload_points(short, BURST_START_S, BURST_S, BURST_LEVEL,
                                                OVERLOAD_FRAME_START_S),
+        "weak_burst": manchester.overload_points(short, BURST_START_S, BURST_S, 1.0,
+                                                 WEAK_FRAME_START_S),
     }
 
 
@@ -291,6 +300,10 @@ class Receiver:
     def overload(self, code, carrier_mv, extra=()):
         """The short frame at carrier_mv after a burst at BURST_LEVEL times it."""
         return self._transient(code, carrier_mv, OVERLOAD_RECORD_S, "overload", extra)
+
+    def weak_burst(self, code, carrier_mv, extra=()):
+        """The short frame at carrier_mv after a burst at the same level."""
+        return self._transient(code, carrier_mv, WEAK_RECORD_S, "weak_burst", extra)
 
     def close(self):
         self.session.close()

@@ -158,3 +158,30 @@ def test_plot_title_names_the_extracted_cells(tmp_path):
     assert netlist_words(str(netlist)) == "amp extracted"
     netlist.write_text("* The cells of bench chain\n* bias\n")
     assert netlist_words(str(netlist)) == "schematic"
+
+
+def test_short_frame_prints_its_width_error(capsys):
+    from rouself import manchester
+    from tests.test_manchester import VDD, record
+    bits = manchester.load_pattern("tests/cases/pattern.txt")[:8]
+    times, volts = record(manchester.chips(bits), rise_delay_s=20e-6, fall_delay_s=65e-6,
+                          stop_s=5e-3)
+    benches._frame_figures("300mv", times, volts, VDD, bits, manchester.chips(bits))
+    out = capsys.readouterr().out
+    assert "bit_errors_300mv = 0" in out
+    width = float(out.split("width_error_300mv_us = ")[1].split()[0])
+    assert width == pytest.approx(45.0, abs=1.5)
+
+
+def test_burst_figures_print_the_fall_and_the_wakes(capsys):
+    from tests.test_manchester import VDD, burst_record
+    times, volts = burst_record(2.547e-3, pulses=[(2.7e-3, 2.9e-3)])
+    benches._burst_figures("overload", times, volts, VDD, 2.5e-3, 3.5e-3)
+    out = capsys.readouterr().out
+    assert "overload: data fell 47 us after the burst's end" in out
+    assert "wakes_after_burst_overload = 1" in out
+    times, volts = burst_record(4.0e-3)
+    benches._burst_figures("overload", times, volts, VDD, 2.5e-3, 3.5e-3)
+    out = capsys.readouterr().out
+    assert "data still high at the frame's start" in out
+    assert "wakes_after_burst_overload = 0" in out

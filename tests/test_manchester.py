@@ -279,3 +279,75 @@ def test_recovery_time_refuses_a_bad_window_or_record():
     volts[100] = np.nan
     with pytest.raises(MeasurementError):
         manchester.recovery_time(times, volts, 0.5, 1e-3, 1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Pin between a burst and the frame
+# ----------------------------------------------------------------------------
+
+def burst_record(fall_s, pulses=(), stop_s=5e-3, step_s=1e-6):
+    """Pin high from 0.52 ms until fall_s, then high again over each pulse."""
+    times = np.arange(0.0, stop_s, step_s)
+    volts = np.where((times >= 0.52e-3) & (times < fall_s), VDD, 0.0)
+    for start, stop in pulses:
+        volts[(times >= start) & (times < stop)] = VDD
+    return times, volts
+
+
+def test_after_burst_times_the_fall_and_counts_no_wake():
+    times, volts = burst_record(2.547e-3)
+    level, fall_s, rises = manchester.after_burst(times, volts, VDD, 2.5e-3, 3.5e-3)
+    assert level == 1
+    assert fall_s == pytest.approx(47e-6, abs=1.5e-6)
+    assert rises == 0
+
+
+def test_after_burst_counts_each_wake_and_not_the_falls():
+    times, volts = burst_record(2.547e-3, pulses=[(2.7e-3, 2.9e-3), (3.1e-3, 3.2e-3)])
+    level, fall_s, rises = manchester.after_burst(times, volts, VDD, 2.5e-3, 3.5e-3)
+    assert (level, rises) == (1, 2)
+    assert fall_s == pytest.approx(47e-6, abs=1.5e-6)
+
+
+def test_after_burst_keeps_rising_and_falling_apart():
+    # A pin that dips once: one fall and one rise, never two rises
+    times, volts = burst_record(2.6e-3, pulses=[(2.8e-3, 5e-3)])
+    level, fall_s, rises = manchester.after_burst(times, volts, VDD, 2.5e-3, 3.5e-3)
+    assert (level, rises) == (1, 1)
+    assert fall_s == pytest.approx(100e-6, abs=1.5e-6)
+    inverted = VDD - volts
+    level, fall_s, rises = manchester.after_burst(times, inverted, VDD, 2.5e-3, 3.5e-3)
+    assert (level, fall_s, rises) == (0, None, 1)
+
+
+def test_after_burst_reports_a_pin_that_never_falls():
+    times, volts = burst_record(4.0e-3)
+    assert manchester.after_burst(times, volts, VDD, 2.5e-3, 3.5e-3) == (1, None, 0)
+
+
+def test_after_burst_refuses_a_bad_window_or_record():
+    times, volts = burst_record(2.6e-3)
+    with pytest.raises(MeasurementError):
+        manchester.after_burst(times, volts, VDD, 3.5e-3, 2.5e-3)
+    with pytest.raises(MeasurementError):
+        manchester.after_burst(times, volts, VDD, 2.5e-3, 6e-3)
+    with pytest.raises(MeasurementError):
+        manchester.after_burst(times, volts[:-1], VDD, 2.5e-3, 3.5e-3)
+    garbled = volts.copy()
+    garbled[2800] = np.nan
+    with pytest.raises(MeasurementError):
+        manchester.after_burst(times, garbled, VDD, 2.5e-3, 3.5e-3)
+
+
+def test_weak_burst_envelope_holds_one_separation_bit():
+    from rouself.receiver import BURST_S, BURST_START_S, WEAK_FRAME_START_S, _envelopes
+    bits = manchester.load_pattern("tests/cases/pattern.txt")
+    points = _envelopes(bits)["weak_burst"]
+    times = np.array([point[0] for point in points])
+    levels = np.array([point[1] for point in points])
+    burst_end = BURST_START_S + BURST_S
+    assert WEAK_FRAME_START_S - burst_end == pytest.approx(0.5e-3)
+    assert np.interp(BURST_START_S + 1e-3, times, levels) == 1.0
+    assert np.interp(burst_end + 2e-6, times, levels) == 0.0
+    assert np.interp(WEAK_FRAME_START_S - 2e-6, times, levels) == 0.0
+    assert np.interp(WEAK_FRAME_START_S + 0.1e-3, times, levels) == 1.0 - bits[0]
