@@ -156,6 +156,17 @@ times.
 | cmp_dc | 3 | 91 s |
 | every other bench, model_trim included | 3 or fewer | 17 s or less |
 
+The chain bench of that run has since been split into chain and
+chain_strong, which run side by side, each with its own trim search. The
+table below gives their times from `signoff sim -j 2` of both benches on
+commit 191d94e, outside CI.
+
+| Corner | chain (42.0 ms simulated) | chain_strong (36.5 ms simulated) |
+|---|---|---|
+| tt_1v80_27c | 298 s | 281 s |
+| ss_1v62_0c | 275 s | 262 s |
+| ff_1v98_70c | 268 s | 253 s |
+
 ## 3 Tools
 
 | Tool | Use |
