@@ -35,11 +35,18 @@ def test_threshold_search_gives_up_outside_its_range():
     (1.587, 1.59, 6), (0.105, 0.11, 9), (9.995, 10.0, 18)])
 def test_threshold_search_finds_the_grid_point_above_the_threshold(threshold_mv, expected_mv,
                                                                     most_trials):
-    found, trials = threshold_search(FakeReceiver(threshold_mv), code=15)
+    found, trials = threshold_search(FakeReceiver(threshold_mv), code=15, start_mv=1.45)
     assert found == expected_mv
     assert (round(expected_mv - 0.01, 9), False) in trials
     assert (expected_mv, True) in trials
     assert len(trials) <= most_trials
+
+
+def test_threshold_search_starts_at_the_trim_target():
+    from rouself.trim import TARGET_MV
+    found, trials = threshold_search(FakeReceiver(1.587), code=15)
+    assert trials[0] == (TARGET_MV, True)
+    assert found == 1.59
 
 
 def test_threshold_search_gives_up_at_its_limits():
@@ -151,3 +158,30 @@ def test_plot_title_names_the_extracted_cells(tmp_path):
     assert netlist_words(str(netlist)) == "amp extracted"
     netlist.write_text("* The cells of bench chain\n* bias\n")
     assert netlist_words(str(netlist)) == "schematic"
+
+
+def test_short_frame_prints_its_width_error(capsys):
+    from rouself import manchester
+    from tests.test_manchester import VDD, record
+    bits = manchester.load_pattern("tests/cases/pattern.txt")[:8]
+    times, volts = record(manchester.chips(bits), rise_delay_s=20e-6, fall_delay_s=65e-6,
+                          stop_s=5e-3)
+    benches._frame_figures("300mv", times, volts, VDD, bits, manchester.chips(bits))
+    out = capsys.readouterr().out
+    assert "bit_errors_300mv = 0" in out
+    width = float(out.split("width_error_300mv_us = ")[1].split()[0])
+    assert width == pytest.approx(45.0, abs=1.5)
+
+
+def test_burst_figures_print_the_fall_and_the_wakes(capsys):
+    from tests.test_manchester import VDD, burst_record
+    times, volts = burst_record(2.547e-3, pulses=[(2.7e-3, 2.9e-3)])
+    benches._burst_figures("overload", times, volts, VDD, 2.5e-3, 3.5e-3)
+    out = capsys.readouterr().out
+    assert "overload: data fell 47 us after the burst's end" in out
+    assert "wakes_after_burst_overload = 1" in out
+    times, volts = burst_record(4.0e-3)
+    benches._burst_figures("overload", times, volts, VDD, 2.5e-3, 3.5e-3)
+    out = capsys.readouterr().out
+    assert "data still high at the frame's start" in out
+    assert "wakes_after_burst_overload = 0" in out
