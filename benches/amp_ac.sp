@@ -30,7 +30,7 @@ xcoil  emf   lf_in 0 coil
 * ----------------------------------------------------------------------------
 vsense   lf_in amp_in 0
 xamp     vdd 0 amp_in amp_out amp_out ibn_amp ibn_aux hold_amp amp
-xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep detector
+xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep slice_main slice_half detector
 
 .control
 set num_threads=1

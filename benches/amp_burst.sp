@@ -31,7 +31,7 @@ vstop  emf2 0    dc 0 sin(0 {-emf_peak} 125k 3m)
 xcoil  emf   lf_in 0 coil
 
 xamp     vdd 0 lf_in amp_out amp_out ibn_amp ibn_aux hold_amp amp
-xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep detector
+xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep slice_main slice_half detector
 
 .control
 set num_threads=1

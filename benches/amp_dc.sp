@@ -29,7 +29,7 @@ ctune  lf_in 0     {225p - c_macro}
 
 vamp     vdd_amp 0 {vdd}
 xamp     vdd_amp 0 lf_in amp_out amp_out ibn_amp ibn_aux hold_amp amp
-xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep detector
+xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep slice_main slice_half detector
 
 .control
 set num_threads=1

@@ -38,7 +38,7 @@ vsense   lf_in amp_in 0
 vline_amp ibn_amp ibn_amp_in 0
 vline_aux ibn_aux ibn_aux_in 0
 xamp     vdd 0 amp_in amp_out amp_out ibn_amp_in ibn_aux_in hold_amp amp
-xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep detector
+xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep slice_main slice_half detector
 
 * ----------------------------------------------------------------------------
 * Copy with noiseless bias lines
@@ -62,7 +62,7 @@ ctune_q  lf_in_q 0 {225p - c_macro}
 iline_amp ibn_amp_i 0 1u
 iline_aux ibn_aux_i 0 20n
 xamp_q   vdd 0 lf_in_q amp_out_q amp_out_q ibn_amp_i ibn_aux_i hold_amp_q amp
-xdet_q   vdd 0 amp_out_q vmid_q hold_q ibp_det_q det_main_q det_rep_q detector
+xdet_q   vdd 0 amp_out_q vmid_q hold_q ibp_det_q det_main_q det_rep_q slice_main_q slice_half_q detector
 
 .control
 set num_threads=1

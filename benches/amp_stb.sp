@@ -29,7 +29,7 @@ xcoil  emf   lf_in 0 coil
 * Amplifier, opened between the OTA drain and amp_out
 * ----------------------------------------------------------------------------
 xamp     vdd 0 lf_in od amp_out ibn_amp ibn_aux hold_amp amp
-xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep detector
+xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep slice_main slice_half detector
 
 vprobe   od amp_out dc 0 ac 1
 iprobe   0  od      dc 0 ac 0

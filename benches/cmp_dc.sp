@@ -29,7 +29,14 @@ Vhold  hold 0 0
 
 Vcm    inn  0   0.5
 Vdiff  inp  inn dc 0 ac 1
-Xcmp   vdd 0 inp inn hold ibn_cmp out comparator
+
+* The slicer inputs sit 10 mV apart on the high side, at the level of the
+* detector's slice nodes, so the output is the wake stage's alone.
+Vslm   slice_src_main 0 0.16
+Vslh   slice_src_half 0 0.15
+Rslm   slice_src_main slice_main 10k
+Rslh   slice_src_half slice_half 10k
+Xcmp   vdd 0 inp inn slice_main slice_half hold ibn_cmp out comparator
 XLn    outb out 0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XLp    outb out vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cout   out  0 20f
@@ -74,6 +81,16 @@ foreach cm 0.3 0.5 0.8
   meas ac pole1 when stage1_gain=$&corner_gain fall=1
   let pole1_khz = pole1*1e-3
   set pole_$index = "$&pole1_khz"
+  let own_gain = abs(v(xcmp.stage1)/(v(xcmp.inp_f) - v(xcmp.inn_f)))
+  let own_dc = own_gain[0]
+  let own_corner = own_dc/sqrt(2)
+  meas ac pole_own when own_gain=$&own_corner fall=1
+  let filter_gain = abs(v(xcmp.inp_f) - v(xcmp.inn_f))
+  meas ac pole_filter when filter_gain=0.7071 fall=1
+  let own_khz = pole_own*1e-3
+  let filter_khz = pole_filter*1e-3
+  set own_$index = "$&own_khz"
+  set filter_$index = "$&filter_khz"
   echo "cm $cm V: stage1 gain $&stage1_dc"
 end
 
@@ -84,6 +101,8 @@ let gain_db_0v3 = $gain_1
 let gain_db_0v5 = $gain_2
 let gain_db_0v8 = $gain_3
 let pole1_khz_0v5 = $pole_2
+let stage_pole_khz = $own_2
+let filter_pole_khz = $filter_2
 let trip_mv = trip_mv_0v5
 let gains = vector(3)
 let gains[0] = gain_db_0v3
@@ -91,7 +110,7 @@ let gains[1] = gain_db_0v5
 let gains[2] = gain_db_0v8
 let gain_db = vecmin(gains)
 print trip_mv_0v3 trip_mv_0v5 trip_mv_0v8 gain_db_0v3 gain_db_0v5 gain_db_0v8 pole1_khz_0v5
-print trip_mv gain_db
+print trip_mv gain_db stage_pole_khz filter_pole_khz
 
 * held output
 alter vcm dc = 0.5

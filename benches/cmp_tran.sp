@@ -38,12 +38,19 @@ Rinp   srcr inp 10k
 Cinn   inn  0   10p
 Cinp   inp  0   10p
 
+* The slicer inputs sit 10 mV apart on the high side, at the level of the
+* detector's slice nodes, so the output is the wake stage's alone.
+Vslm   slice_src_main 0 0.16
+Vslh   slice_src_half 0 0.15
+Rslm   slice_src_main slice_main 10k
+Rslh   slice_src_half slice_half 10k
+
 * ----------------------------------------------------------------------------
 * Comparator and load
 * ----------------------------------------------------------------------------
 
 Vmeter vdd vddcmp 0
-Xcmp   vddcmp 0 inp inn hold ibn_cmp out comparator
+Xcmp   vddcmp 0 inp inn slice_main slice_half hold ibn_cmp out comparator
 XLn    outb out 0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XLp    outb out vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cout   out  0 20f

@@ -33,7 +33,7 @@ Vmdac  bias_dac ibp_dac 0
 * No carrier. Vsense is an ammeter between det_rep and the trim output.
 
 Vin    in      0       0.5
-Xdet   vdd 0 in vmid hold ibp_det det_main det_rep detector
+Xdet   vdd 0 in vmid hold ibp_det det_main det_rep slice_main slice_half detector
 Vsense det_rep dac_out 0
 Xdac   vdd 0 trim4 trim3 trim2 trim1 trim0 ibp_dac dac_out trim_dac
 

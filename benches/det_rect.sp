@@ -27,7 +27,7 @@ XLamp  ibn_amp ibn_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 p
 XLaux  ibn_aux ibn_aux vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLcmp  ibn_cmp ibn_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLdac  ibp_dac ibp_dac 0   0   sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdet   vdd 0 in vmid hold ibp_det det_main det_rep detector
+Xdet   vdd 0 in vmid hold ibp_det det_main det_rep slice_main slice_half detector
 .ends detector_stage
 
 .subckt detector_standin vdd in det_main det_rep
@@ -35,7 +35,7 @@ Iref   vdd     ibp_det 20n
 Rref   vdd     ibp_det 1G
 Vmid   vmid    0       {vdd/2}
 Vhold  hold    0       0
-Xdet   vdd 0 in vmid hold ibp_det det_main det_rep detector
+Xdet   vdd 0 in vmid hold ibp_det det_main det_rep slice_main slice_half detector
 .ends detector_standin
 
 * ----------------------------------------------------------------------------

@@ -1,8 +1,8 @@
 * ============================================================================
-* comparator.spice  two-stage open-loop comparator with held output
+* comparator.spice  wake and slicer stages with a gated output
 * ============================================================================
 
-.subckt comparator vdd vss inp inn hold ibn_cmp out
+.subckt comparator vdd vss inp inn slice_main slice_half hold ibn_cmp out
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -16,6 +16,22 @@ XMB1  tail    ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=
 XMB2  tail    ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58
 XMB3  stage2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58  $ second stage, 2 x 20 nA
 XMB4  stage2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58
+XMB5  slice_tail ibn_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ slicer tail, 10 nA
+XMB6  slice2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=4   ad=1.16 as=1.16 pd=8.58   ps=8.58   $ slicer second stage, 10 nA
+
+* ----------------------------------------------------------------------------
+* Input filter
+* ----------------------------------------------------------------------------
+* One real pole near 30 kHz on each input, with the pair's 1.5 pF of gate
+* capacitance counted. With the stage's own pole near 8 kHz it takes the
+* carrier ripple on det_main down about 70 times. The stage's own pole is
+* set by XMG1's Miller capacitance, and at 18 kHz it would leave under 60 dB
+* of gain at ss, 0.8 V common mode.
+
+XRFP  inp     inp_f   vss  sky130_fd_pr__res_xhigh_po_0p35 l=207                   $ 1.2 MOhm
+XCFP  inp_f   vss     sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7                    $ 3 pF
+XRFN  inn     inn_f   vss  sky130_fd_pr__res_xhigh_po_0p35 l=207                   $ matches XRFP
+XCFN  inn_f   vss     sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7                    $ matches XCFP
 
 * ----------------------------------------------------------------------------
 * Input stage
@@ -23,8 +39,8 @@ XMB4  stage2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=
 * The pair's wells are tied to the tail to keep body effect out of the
 * headroom at 0.8 V common mode.
 
-XMI1  mirror  inp     tail tail sky130_fd_pr__pfet_01v8 w=100  l=2   ad=29   as=29   pd=200.58 ps=200.58 $ 200 um2 for offset
-XMI2  stage1  inn     tail tail sky130_fd_pr__pfet_01v8 w=100  l=2   ad=29   as=29   pd=200.58 ps=200.58
+XMI1  mirror  inp_f   tail tail sky130_fd_pr__pfet_01v8 w=100  l=2   ad=29   as=29   pd=200.58 ps=200.58 $ 200 um2 for offset
+XMI2  stage1  inn_f   tail tail sky130_fd_pr__pfet_01v8 w=100  l=2   ad=29   as=29   pd=200.58 ps=200.58
 XML1  mirror  mirror  vss  vss  sky130_fd_pr__nfet_01v8 w=15   l=10  ad=4.35 as=4.35 pd=30.58  ps=30.58  $ 150 um2 for offset
 XML2  stage1  mirror  vss  vss  sky130_fd_pr__nfet_01v8 w=15   l=10  ad=4.35 as=4.35 pd=30.58  ps=30.58
 
@@ -43,20 +59,41 @@ XMD4  stage1  stage1  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=20  ad=0.29 as=
 * ----------------------------------------------------------------------------
 * XMG1 sinks 40 nA at the load's gate voltage, which puts the trip point at
 * zero. Its short channel keeps the gate and Miller load on stage1 small, and
-* its offset is divided by the first stage's gain.
+* its offset is divided by the first stage's gain. At l = 0.5 it passes the
+* same current per micron as at l = 1.
 
-XMG1  stage2  stage1  vss  vss  sky130_fd_pr__nfet_01v8 w=10   l=1   ad=2.9  as=2.9  pd=20.58  ps=20.58
+XMG1  stage2  stage1  vss  vss  sky130_fd_pr__nfet_01v8 w=10   l=0.5 ad=2.9  as=2.9  pd=20.58  ps=20.58
 
 * ----------------------------------------------------------------------------
-* Output buffer
+* Slicer
 * ----------------------------------------------------------------------------
-* A NOR of stage2 and hold. stage2 rests at a rail once decided, so the gate
-* draws no static current.
+* The slice_main device is drawn 8 % narrower, which builds in about 3 mV:
+* the stage stays high while slice_main is above slice_half less that offset.
+* A diode on each side holds slice1 within tens of millivolts of its trip
+* and, with XMK3's gate, puts a pole near 20 kHz there, which is the slicer's
+* ripple filter.
 
-XMO1  norp    stage2  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58   $ 0.5 um, low leakage hot
-XMO2  out     hold    norp vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
-XMO3  out     stage2  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.15 as=0.15 pd=1.58   ps=1.58
-XMO4  out     hold    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.15 as=0.15 pd=1.58   ps=1.58
+XMJ1  slice_mirror slice_main slice_tail slice_tail sky130_fd_pr__pfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 96 um2, 3 mV short
+XMJ2  slice1  slice_half slice_tail slice_tail sky130_fd_pr__pfet_01v8 w=26.2 l=4 ad=7.6 as=7.6 pd=53.0 ps=53.0
+XMK1  slice_mirror slice_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK2  slice1  slice_mirror vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=10  ad=1.16 as=1.16 pd=8.58   ps=8.58
+XMK4  slice_mirror slice_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMK5
+XMK5  slice1  slice1  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=20  ad=0.29 as=0.29 pd=2.58   ps=2.58   $ gain limit, 1/8 of XMK2
+XMK3  slice2  slice1  vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=5   ad=1.16 as=1.16 pd=8.58   ps=8.58   $ twice XMK2's W/L
+
+* ----------------------------------------------------------------------------
+* Output gate
+* ----------------------------------------------------------------------------
+* A NOR of stage2, slice2 and hold, so data is high only while both stages
+* are high and hold is low. Each stage rests at a rail once decided, so the
+* gate draws no static current.
+
+XMO1  norp1   stage2  vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58   $ 0.5 um, low leakage hot
+XMO2  norp2   slice2  norp1 vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XMO3  out     hold    norp2 vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XMO4  out     stage2  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.15 as=0.15 pd=1.58   ps=1.58
+XMO5  out     slice2  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.15 as=0.15 pd=1.58   ps=1.58
+XMO6  out     hold    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.15 as=0.15 pd=1.58   ps=1.58
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -66,6 +103,13 @@ cw_tail    tail    vss 4f
 cw_mirror  mirror  vss 3f
 cw_stage1  stage1  vss 3f
 cw_stage2  stage2  vss 3f
-cw_norp    norp    vss 2f
+cw_norp1   norp1   vss 2f
+cw_norp2   norp2   vss 2f
+cw_inp_f   inp_f   vss 3f
+cw_inn_f   inn_f   vss 3f
+cw_slice_tail   slice_tail   vss 4f
+cw_slice_mirror slice_mirror vss 3f
+cw_slice1  slice1  vss 3f
+cw_slice2  slice2  vss 3f
 
 .ends comparator

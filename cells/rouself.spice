@@ -10,9 +10,9 @@
 * Signal chain
 * ----------------------------------------------------------------------------
 xamp        vdd vss lf_in amp_out amp_out ibn_amp ibn_aux hold_amp   amp
-xdetector   vdd vss amp_out vmid hold ibp_det det_main det_rep       detector
+xdetector   vdd vss amp_out vmid hold ibp_det det_main det_rep slice_main slice_half detector
 xtrim_dac   vdd vss trim4 trim3 trim2 trim1 trim0 ibp_dac det_rep    trim_dac
-xcomparator vdd vss det_main det_rep hold ibn_cmp data               comparator
+xcomparator vdd vss det_main det_rep slice_main slice_half hold ibn_cmp data comparator
 
 * ----------------------------------------------------------------------------
 * Bias and start-up

@@ -40,7 +40,7 @@ lcoil    tap   lf_in 7.2m
 ctune    lf_in 0     {{225p - c_macro}}
 vsense   lf_in amp_in 0
 xamp     vdd 0 amp_in amp_out amp_out ibn_amp ibn_aux hold_amp amp
-xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep detector
+xdet     vdd 0 amp_out vmid hold ibp_det det_main det_rep slice_main slice_half detector
 
 xcmp_diode ibn_cmp ibn_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -103,11 +103,15 @@ xldet    ibp_det ibp_det 0   0   sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16
 xldac    ibp_dac ibp_dac 0   0   sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * inputs at det_main's rest level from the amplifier's run, because the trip
-* point moves with the common mode; hold released
+* point moves with the common mode; hold released, slicer inputs equal so that
+* its built-in offset keeps it high
 vcommon  inn   0   {common}
 vdiff    inp   inn dc 0 ac 1
 vhold    hold_cmp 0 0
-xcmp     vdd 0 inp inn hold_cmp ibn_cmp data comparator
+vslice   slice_source 0 0.15
+rmain    slice_source slice_main 10k
+rhalf    slice_main slice_half 10k
+xcmp     vdd 0 inp inn slice_main slice_half hold_cmp ibn_cmp data comparator
 xload    data vdd 0 data_load
 
 .control
@@ -151,7 +155,7 @@ xlcmp    ibn_cmp ibn_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16
 
 * detector driven as from amp_out, trim levels through 1 kOhm
 vin      in 0 dc {rest} ac 1 sin({rest} {{amplitude}} 125k)
-xdet     vdd 0 in vmid hold ibp_det det_main det_rep detector
+xdet     vdd 0 in vmid hold ibp_det det_main det_rep slice_main slice_half detector
 xdac     vdd 0 trim4 trim3 trim2 trim1 trim0 ibp_dac det_rep trim_dac
 vt4 level4 0 {{t4 * vdd}}
 vt3 level3 0 {{t3 * vdd}}
