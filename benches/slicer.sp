@@ -72,12 +72,13 @@ cw_det_rep  det_rep  0 10f
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
-* delay_us runs from the carrier's end at 288 us to the last fall of data.
-* pulses counts rises of data, which must be one. The 4 and 10 mV runs are
-* printed for the timing analysis, and the 20 mV run, last, gives the row.
+* Each delay runs from the carrier's end at 288 us to the last fall of data,
+* and pulses counts rises of data, which must be one. delay_us is the longer
+* of the 10 and 20 mV delays. At 4 mV the wake stage ends the pulse.
 
 .control
 set num_threads=1
+set worst = 0
 foreach peak 4 10 20
   destroy all
   alterparam lf_peak = {$peak}m
@@ -101,8 +102,13 @@ foreach peak 4 10 20
   let held_rise_{$peak}mv = (held_mv - rest_mv)*1e3
   let main_rise_{$peak}mv = (main_peak - main_rest)*1e3
   print pulses_{$peak}mv delay_{$peak}mv_us width_error_{$peak}mv_us held_rise_{$peak}mv main_rise_{$peak}mv
+  if $peak > 4
+    let delay = delay_{$peak}mv_us
+    let worst = (delay gt $worst)*delay + (delay le $worst)*$worst
+    set worst = "$&worst"
+  end
 end
-let delay_us = delay_20mv_us
+let delay_us = $worst
 print delay_us
 .endc
 
