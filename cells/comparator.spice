@@ -16,8 +16,8 @@ XMB1  tail    ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=
 XMB2  tail    ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58
 XMB3  stage2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58  $ second stage, 2 x 20 nA
 XMB4  stage2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58
-XMB5  slice_tail ibn_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ slicer tail, 10 nA
-XMB6  slice2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=4   ad=1.16 as=1.16 pd=8.58   ps=8.58   $ slicer second stage, 10 nA
+XMB5  slice_tail ibn_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ slicer tail, about 14 nA
+XMB6  slice2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=4   ad=1.16 as=1.16 pd=8.58   ps=8.58   $ slicer second stage, about 14 nA
 
 * ----------------------------------------------------------------------------
 * Input filter
@@ -60,7 +60,8 @@ XMD4  stage1  stage1  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=20  ad=0.29 as=
 * XMG1 sinks 40 nA at the load's gate voltage, which puts the trip point at
 * zero. Its short channel keeps the gate and Miller load on stage1 small, and
 * its offset is divided by the first stage's gain. At l = 0.5 it passes the
-* same current per micron as at l = 1.
+* same current per micron as at l = 1, and its smaller gate lifts the first
+* pole from 6.4 to 7.6 kHz.
 
 XMG1  stage2  stage1  vss  vss  sky130_fd_pr__nfet_01v8 w=10   l=0.5 ad=2.9  as=2.9  pd=20.58  ps=20.58
 
@@ -69,9 +70,9 @@ XMG1  stage2  stage1  vss  vss  sky130_fd_pr__nfet_01v8 w=10   l=0.5 ad=2.9  as=
 * ----------------------------------------------------------------------------
 * The slice_main device is drawn 8 % narrower, which builds in about 3 mV:
 * the stage stays high while slice_main is above slice_half less that offset.
-* A diode on each side holds slice1 within tens of millivolts of its trip
-* and, with XMK3's gate, puts a pole near 20 kHz there, which is the slicer's
-* ripple filter.
+* A diode on each side holds slice1 within tens of millivolts of its trip,
+* and with XMK3's gate it makes the pole at slice1 that filters the ripple
+* left after the detector's own low-passes.
 
 XMJ1  slice_mirror slice_main slice_tail slice_tail sky130_fd_pr__pfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 96 um2, 3 mV short
 XMJ2  slice1  slice_half slice_tail slice_tail sky130_fd_pr__pfet_01v8 w=26.2 l=4 ad=7.6 as=7.6 pd=53.0 ps=53.0
