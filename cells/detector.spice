@@ -76,8 +76,8 @@ XCHH  vss det_half vss vss sky130_fd_pr__pfet_01v8 w=70 l=20 ad=20.3 as=20.3 pd=
 * ----------------------------------------------------------------------------
 * One-way NMOS followers carry about 1.5 nA, so their outputs sit a gate-source
 * drop below det_main and det_half. slice_main is a twin of the held side,
-* loaded by a twin resistor and only its wiring, so the two shifts match and
-* slice_main tracks det_main within a few microseconds.
+* loaded by a twin resistor, its wiring and the slicer's 0.2 pF input gate,
+* so the two shifts match and slice_main releases with about 12 us.
 *
 * Both resistors end on far, which a copy of the one-way device at about five
 * times its current sets from det_rep, some 60 mV below the rest level of both
