@@ -8,6 +8,7 @@
 .include ../cells/trim_dac.spice
 .include ../cells/comparator.spice
 .include ../cells/bias.spice
+.include ../cells/recovery.spice
 .include harness.spice
 .include pattern.spice
 

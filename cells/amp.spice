@@ -279,8 +279,13 @@ XMGS1 mg4 nbias mg5 vss    sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 p
 XMGS2 mg5 nbias vss vss    sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMGI  rfg rfm rfd vss      sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ isolation, gate on rfm so that it conducts at every corner
 
-* While hold is asserted rfg sits at vss and the pair conducts freely, so that
-* x reaches its operating point in well under a millisecond.
-XMGH  rfg hold vss vss     sky130_fd_pr__nfet_01v8 w=0.42 l=8  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up pull-down, long to leak little at ff
+* While hold is asserted x, rfm and fb are tied together, so that x and
+* amp_out reach their operating point at once and rfm sheds the charge that a
+* strong carrier pumps onto it. Rf's gate is left to its chain. A gate pulled
+* to vss has to climb back by 0.2 to 0.4 V once released, and XCRM carries
+* that climb onto rfm while the pair is already slow, which left amp_out
+* 38 mV low 1 ms after a strong burst at ss_1v62_0c.
+XMSF  fb hold x vss        sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum charge on release, leaks fA
+XMSM  rfm hold x vss       sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends amp

@@ -139,7 +139,7 @@ XMS26 hold    x2   vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29 as=0.2
 XMS27 hold    x2   vss   vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * early release for the amplifier
-* A second trip stage on tmr at one NMOS drop releases the amplifier's Rf gate
+* A second trip stage on tmr at one NMOS drop releases the amplifier's hold
 * several milliseconds before hold falls, so that amp_out has settled when
 * the detector clamps let go. Its pull-up is cut once tripped, as above.
 XMS28 x3      tmr  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one drop

@@ -9,15 +9,16 @@
 * ----------------------------------------------------------------------------
 * Signal chain
 * ----------------------------------------------------------------------------
-xamp        vdd vss lf_in amp_out amp_out ibn_amp ibn_aux hold_amp   amp
-xdetector   vdd vss amp_out vmid hold ibp_det det_main det_rep       detector
+xamp        vdd vss lf_in amp_out amp_out ibn_amp ibn_aux pull       amp
+xdetector   vdd vss amp_out vmid blank ibp_det det_main det_rep      detector
 xtrim_dac   vdd vss trim4 trim3 trim2 trim1 trim0 ibp_dac det_rep    trim_dac
-xcomparator vdd vss det_main det_rep hold ibn_cmp data               comparator
+xcomparator vdd vss det_main det_rep blank ibn_cmp data              comparator
 
 * ----------------------------------------------------------------------------
-* Bias and start-up
+* Bias, start-up and recovery
 * ----------------------------------------------------------------------------
 xbias       vdd vss iref hold vmid ibn_amp ibn_aux ibp_det ibp_dac ibn_cmp hold_amp bias
+xrecovery   vdd vss det_main det_rep hold hold_amp ibn_cmp blank pull recovery
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads between blocks
@@ -26,8 +27,10 @@ cw_amp_out  amp_out  vss 15f
 cw_det_main det_main vss 8f
 cw_det_rep  det_rep  vss 10f
 cw_vmid     vmid     vss 20f
-cw_hold     hold     vss 20f
-cw_hold_amp hold_amp vss 10f
+cw_hold     hold     vss 5f
+cw_hold_amp hold_amp vss 5f
+cw_blank    blank    vss 20f
+cw_pull     pull     vss 10f
 cw_ibn_amp  ibn_amp  vss 10f
 cw_ibn_aux  ibn_aux  vss 10f
 cw_ibp_det  ibp_det  vss 10f

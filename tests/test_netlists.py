@@ -19,13 +19,13 @@ def test_amp_unit_groups_match_their_script(group):
 
 
 def test_no_multiplier_on_any_device():
-    for name in ("amp", "detector", "trim_dac", "comparator", "bias", "rouself"):
+    for name in ("amp", "detector", "trim_dac", "comparator", "bias", "recovery", "rouself"):
         text = open(f"cells/{name}.spice").read()
         assert not re.search(r"\s(m|mult)\s*=", text), name
 
 
 def test_every_mosfet_has_junction_geometry():
-    for name in ("amp", "detector", "trim_dac", "comparator", "bias"):
+    for name in ("amp", "detector", "trim_dac", "comparator", "bias", "recovery"):
         for line in open(f"cells/{name}.spice"):
             if re.search(r"sky130_fd_pr__[np]fet_01v8\s", line) and not line.startswith("*"):
                 for key in ("ad=", "as=", "pd=", "ps="):
