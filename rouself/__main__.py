@@ -177,8 +177,14 @@ def _frame_figures(label, times, data, vdd, bits, chip_sequence, start_s=None):
     errors = manchester.width_errors(times, data, vdd, chip_sequence)
     if errors is None:
         print(f"width_{label}: pulse count differs from the frame")
+        _, rising, falling = manchester.edges(times, data, vdd)
+        print(f"edges_{label}: rising at {_microseconds(rising)}; falling at {_microseconds(falling)} us")
     else:
         print(f"width_error_{label}_us = {manchester.worst(errors) * 1e6:.1f}")
+
+
+def _microseconds(instants):
+    return " ".join(f"{value * 1e6:.0f}" for value in instants) or "none"
 
 
 def _burst_figures(label, times, data, vdd, burst_end_s, frame_start_s):
