@@ -237,7 +237,9 @@ XMFB7  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.5
 XMFB8  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Cf is one T network around the pair, four units on each arm from x and fb
-* to rfm, about 209 fF from x to fb, so A0 = 16. rfm must sit halfway between
+* to rfm, about 200 fF from x to fb, so A0 near 16.6. The arms are 4 %
+* below A0 = 16, because the half branch's load on amp_out costs 0.4 dB at
+* ff_1v98_70c (design notes, Layout). rfm must sit halfway between
 * x and fb at the carrier or the pair rectifies it. The pair's shared n-well
 * puts about 48 fF from rfm to vss (extraction; the MOS model leaves the
 * well out), so the fb arm is larger than the x arm: by 80 fF, the well and
@@ -245,14 +247,14 @@ XMFB8  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.5
 * netlist (design notes, Layout).
 * The gate takes its swing from rfm alone, so that no charge for the gate's
 * swing passes through x.
-XCBB0 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72 $ 95 fF each, x arm 382 fF
-XCBB1 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72
-XCBB2 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72
-XCBB3 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72
-XCBA0 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.41 l=7.41 $ 115 fF each, fb arm 462 fF, 80 fF above the x arm
-XCBA1 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.41 l=7.41
-XCBA2 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.41 l=7.41
-XCBA3 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.41 l=7.41
+XCBB0 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.56 l=6.56 $ 91 fF each, x arm 364 fF
+XCBB1 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.56 l=6.56
+XCBB2 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.56 l=6.56
+XCBB3 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.56 l=6.56
+XCBA0 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.26 l=7.26 $ 111 fF each, fb arm 444 fF, 80 fF above the x arm
+XCBA1 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.26 l=7.26
+XCBA2 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.26 l=7.26
+XCBA3 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.26 l=7.26
 XCRM0 rfm rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 400 fF gate coupling, large against the chain and the pair's gates
 XCRM1 rfm rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XCRM2 rfm rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07

@@ -8,18 +8,14 @@
 * Bias
 * ----------------------------------------------------------------------------
 * ibn_cmp is sunk by the bias cell. The tail and the second-stage source are
-* each four repeated copies of the diode, so that every copy draws its own
+* each two repeated copies of the diode, so that every copy draws its own
 * mismatch.
 
 XMB0  ibn_cmp ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58  $ 20 nA diode
-XMB1  tail    ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58  $ tail, 4 x 20 nA, for the pole
+XMB1  tail    ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58  $ tail, 2 x 20 nA
 XMB2  tail    ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58
-XMB7  tail    ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58
-XMB8  tail    ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58
-XMB3  stage2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58  $ second stage, 4 x 20 nA
+XMB3  stage2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58  $ second stage, 2 x 20 nA
 XMB4  stage2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58
-XMB9  stage2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58
-XMB10 stage2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58
 XMB5  slice_tail ibn_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ slicer tail, about 14 nA
 XMB6  slice2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=4   ad=1.16 as=1.16 pd=8.58   ps=8.58   $ slicer second stage, about 14 nA
 
@@ -32,9 +28,9 @@ XMB6  slice2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=4   ad=1.16 as=
 * set by XMG1's Miller capacitance, and at 18 kHz it would leave under 60 dB
 * of gain at ss, 0.8 V common mode.
 
-XRFP  inp     inp_f   vss  sky130_fd_pr__res_xhigh_po_0p35 l=310                   $ 1.8 MOhm
+XRFP  inp     inp_f   vss  sky130_fd_pr__res_xhigh_po_0p35 l=207                   $ 1.2 MOhm
 XCFP  inp_f   vss     sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7                    $ 3 pF
-XRFN  inn     inn_f   vss  sky130_fd_pr__res_xhigh_po_0p35 l=310                   $ matches XRFP
+XRFN  inn     inn_f   vss  sky130_fd_pr__res_xhigh_po_0p35 l=207                   $ matches XRFP
 XCFN  inn_f   vss     sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7                    $ matches XCFP
 
 * ----------------------------------------------------------------------------
@@ -61,7 +57,7 @@ XMD4  stage1  stage1  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=20  ad=0.29 as=
 * ----------------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------------
-* XMG1 sinks 80 nA at the load's gate voltage, which puts the trip point at
+* XMG1 sinks 40 nA at the load's gate voltage, which puts the trip point at
 * zero. Its short channel keeps the gate and Miller load on stage1 small, and
 * its offset is divided by the first stage's gain. At l = 0.5 it passes the
 * same current per micron as at l = 1, and its smaller gate lifts the first

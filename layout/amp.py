@@ -560,8 +560,8 @@ def draw_inverter(d):
 # devices, to keep rfm and rfg short. The fb arm's units are larger than the
 # x arm's by about the pair's n-well capacitance to vss, so that rfm stays
 # halfway between x and fb at the carrier (cells/amp.spice gives the sizes).
-ARM_X  = 6.72
-ARM_FB = 7.41
+ARM_X  = 6.56
+ARM_FB = 7.26
 RF_ROW = [
     # XMFA0 to XMFA8 (x) and XMFB0 to XMFB8 (fb) as fingers around rfm
     ("XMF",  ["x", "rfm", "fb", "rfm"] * 4 + ["x", "rfm", "fb"], [0.25] * 18, 8.0, "rfg", "p", "rfm"),
