@@ -7,25 +7,24 @@
 * ----------------------------------------------------------------------------
 * Sink reference
 * ----------------------------------------------------------------------------
-* The diode is two copies of the sink unit, because the model's current per
-* micron moves by about ten percent between 10 and 20 um of width. Every sink
-* below is a whole number of the same 10 nA unit.
+* The diode is one copy of the sink unit, so every sink below is a whole
+* number of the same 20 nA unit at the diode's own current per micron.
 
-XMD1  ibp_det ibp_det vss vss sky130_fd_pr__nfet_01v8 w=10 l=11 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 nA diode, half
-XMD2  ibp_det ibp_det vss vss sky130_fd_pr__nfet_01v8 w=10 l=11 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 nA diode, half
+XMD1  ibp_det ibp_det vss vss sky130_fd_pr__nfet_01v8 w=10 l=11 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 nA diode, one sink unit
 
 * ----------------------------------------------------------------------------
 * Main branch
 * ----------------------------------------------------------------------------
 * Each follower sits in its own p-well over deep n-well with its bulk on its
 * source. Body effect would otherwise take the detected rise down by n.
-* The release is the sink's alone: 40 nA on 10 pF gives C n UT / I near 9 us.
+* The release is the sink's alone: 80 nA on 10 pF gives C n UT / I near 5 us
+* (5.7 us at ff_1v98_70c, where 40 nA left the 4 mV pulses 57 us long).
 
 XCCM  in gate_main sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                                         $ 2 pF coupling
 XRBM  gate_main vmid vss sky130_fd_pr__res_xhigh_po_0p35 l=2000                                      $ 11.4 MOhm, odd, 6 kHz corner
 XMCM  gate_main hold vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ start-up clamp
 XMFM  vdd gate_main det_main det_main sky130_fd_pr__nfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, 80 um2 for offset
-XMSM1 det_main ibp_det vss vss sky130_fd_pr__nfet_01v8 w=10 l=11 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 4 x 10 nA sink
+XMSM1 det_main ibp_det vss vss sky130_fd_pr__nfet_01v8 w=10 l=11 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 4 x 20 nA sink
 XMSM2 det_main ibp_det vss vss sky130_fd_pr__nfet_01v8 w=10 l=11 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMSM3 det_main ibp_det vss vss sky130_fd_pr__nfet_01v8 w=10 l=11 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMSM4 det_main ibp_det vss vss sky130_fd_pr__nfet_01v8 w=10 l=11 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -47,7 +46,7 @@ XCCR  lowpass gate_rep sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                 
 XRBR  gate_rep vmid vss sky130_fd_pr__res_xhigh_po_0p35 l=2000                                       $ matches XRBM
 XMCR  gate_rep hold vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ matches XMCM
 XMFR  vdd gate_rep det_rep det_rep sky130_fd_pr__nfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ matches XMFM
-XMSR1 det_rep ibp_det vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=11 ad=2.47 as=2.47 pd=17.58 ps=17.58  $ 4 x 8.3 nA, code 0 sits 6.6 mV high
+XMSR1 det_rep ibp_det vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=11 ad=2.47 as=2.47 pd=17.58 ps=17.58  $ 4 x 17 nA, code 0 sits 7 mV high
 XMSR2 det_rep ibp_det vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=11 ad=2.47 as=2.47 pd=17.58 ps=17.58
 XMSR3 det_rep ibp_det vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=11 ad=2.47 as=2.47 pd=17.58 ps=17.58
 XMSR4 det_rep ibp_det vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=11 ad=2.47 as=2.47 pd=17.58 ps=17.58
@@ -74,14 +73,14 @@ XCHH  vss det_half vss vss sky130_fd_pr__pfet_01v8 w=70 l=20 ad=20.3 as=20.3 pd=
 * ----------------------------------------------------------------------------
 * Slicer level shift and peak hold
 * ----------------------------------------------------------------------------
-* One-way NMOS followers carry about 1.5 nA, so their outputs sit a gate-source
+* One-way NMOS followers carry a few nA, so their outputs sit a gate-source
 * drop below det_main and det_half. slice_main is a twin of the held side,
 * loaded by a twin resistor, its wiring and the slicer's 0.2 pF input gate,
 * so the two shifts match and slice_main releases with about 12 us.
 *
-* Both resistors end on far, which a copy of the one-way device at about five
-* times its current sets from det_rep, some 60 mV below the rest level of both
-* outputs. The hold then decays towards rest roughly exponentially with R C
+* Both resistors end on far, which a copy of the one-way device at several
+* times its current sets from det_rep, some tens of mV below the rest level
+* of both outputs. The hold then decays towards rest roughly exponentially with R C
 * near 200 us, and reaches rest in finite time. A far end at vss would slew
 * the hold down at its rest level over R C and lose a 10 mV chip's peak
 * within tens of microseconds. A far end closer to rest would slow the
@@ -104,7 +103,7 @@ XCHS  vss slice_half vss vss sky130_fd_pr__pfet_01v8 w=35 l=20 ad=10.2 as=10.2 p
 
 * far end
 XMOF  vdd det_rep far vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ matches XMOH
-XMSF  far ibp_det vss vss sky130_fd_pr__nfet_01v8 w=10 l=11 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ 10 nA sink
+XMSF  far ibp_det vss vss sky130_fd_pr__nfet_01v8 w=10 l=11 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ 20 nA sink
 
 * ----------------------------------------------------------------------------
 * Wire loads
