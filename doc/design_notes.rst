@@ -84,6 +84,46 @@ named.
   shrinks, and the trim's drift with temperature becomes a larger share of
   it. A 2.4 pF hold widened the 4 mV pulses at ff_1v98_70c to 79.6 us.
 
+1.12 One-way hold fell short of the peak
+  The first half branch took amp_out through a divider of 0.56 and held its
+  peak behind a one-way NMOS follower whose resistor ended at vss. The
+  slicer then tripped at only 0.27 of the envelope and ended pulses 90 to
+  115 us late (``slicer``, tt_1v80_27c). The follower's attack has a time
+  constant of R C n UT over the resistor's voltage, about 155 us, and its
+  output rises only dV/(dV + n UT) of the detector's. A resistor to vss
+  instead slews the hold down at its rest level over R C. The resistors now
+  end on far, a node that a copy of the one-way device sets from det_rep
+  some tens of millivolts below rest, and the half gate takes about 0.9 of
+  main's amplitude, so that the losses put the trip near 0.6 of the peak.
+
+1.13 Ripple filter on slice_main slewed its release
+  A low-pass on slice_main itself made its release slew-limited by the
+  resistor's few nA. The matched low-passes (2.6 MOhm, 1 pF) sit ahead of
+  the one-way gates instead.
+
+1.14 Half branch's coupling cost amplifier gain at ff
+  The half gate's 1.2 pF coupling capacitor loads amp_out and took the
+  extracted gain at ff_1v98_70c from 21.46 to 21.09 dB, 0.09 dB above the
+  floor of amp_gain (``amp_ac``, ``signoff sim`` on the merge of the half
+  branch and the recovery cell). A 0.8 pF coupling capacitor still cost
+  0.38 dB and added 15 us to the slicer's delay. The Cf arms are now 4 %
+  smaller (364 and 444 fF, still 80 fF apart), which gives 21.66, 21.85 and
+  21.35 dB at tt_1v80_27c, ss_1v62_0c and ff_1v98_70c and 0.42, 0.39 and
+  0.86 mV of amp_burst_shift (``signoff sim`` on commit 79d8a98).
+
+1.15 4 mV pulses 57 us long at ff with 40 nA sinks
+  With 40 nA on the 10 pF holds, C n UT/I was 11.4 us at ff_1v98_70c, and
+  the 4 mV frame's worst width error read 56.5 us there (``chain``,
+  ``signoff sim`` on commit 79d8a98), against 50 us, while tt and ss read
+  29.8 and 25.6 us. The comparator at twice its current gave 59.4 us, and
+  with three tail units and its 30 kHz input filter 55.1 us, so the
+  comparator was not the limit. Holds of 5 pF gave 50.8 us and lost a bit
+  of the 100 mV frame at ff. The sinks are now 80 nA a branch on 10 pF
+  (C n UT/I about 5.7 us at ff), with the replica's and the far node's
+  sinks and the DAC's LSB scaled alike, which gave 42.5 us at ff for
+  0.23 uW more (2.83 uW at tt_1v80_27c and 2.82 uW at slow process, 70 C,
+  ``power``).
+
 2 Amplifier
 ===========
 
@@ -174,6 +214,41 @@ named.
   0.26, 0.23 and 0.34 mV at tt, ss and ff on the schematic of b53b943
   (20 ns step).
 
+2.14 Rf's gate pulled to vss left amp_out off after a burst
+  A recovery pull of rfg to vss through XMGH, as at start-up, left amp_out
+  14.9, 37.6 and 3.1 mV off rest 1 ms after a 100 mV burst at tt, ss and ff
+  (``amp_recover``, extracted). Once released, rfg climbs back 0.2 to
+  0.4 V and XCRM couples the climb onto rfm while the pair is already slow.
+  A faster gate chain made ss worse (98.8 mV), because the climb then came
+  at once. XMGH is gone: the hold now ties x, rfm and fb together through
+  two small switches and leaves rfg to its chain.
+
+2.15 Hold released while the tank still rang
+  With the faster detector the pull started about 110 us after the burst
+  and opened while lf_in still carried 1.6 mV, so the switches kept a
+  sample of the carrier on rfm and amp_out sat 26.4 mV off at ss. The pull
+  now lasts about 160 to 190 us, and the blanking goes on about 130 us
+  after it so that the replica's low-pass settles from the pull's step.
+
+2.16 Schematic amplifier stepped down at the pull
+  On the schematic amplifier at ss_1v62_0c amp_out sat above rest under the
+  burst, so the pull stepped it down, and the replica, behind a clamp that
+  is weak at 1.62 V, was pulled about 40 mV low, so data rose for about
+  250 us after the blanking. The extracted amplifier steps up, and its rows
+  hold. No row covers the schematic case; the macro's rows are signed on
+  the extracted amplifier.
+
+2.17 Strong frames drift amp_out at ff
+  Under clipped chips the pair charges rfm as under a burst, and between
+  chips amp_out drifts back by tens of mV (96 to 117 mV after the first
+  chip of the 300 mV frame). The replica follows the drift 53 us late, so
+  det_main less det_rep rises into the wake stage's margin in the low
+  chips. At tt and ss the slicer's held level keeps data low; at
+  ff_1v98_70c data rose about 90 us early in a low chip of the 300 mV frame
+  and one bit was wrong (``chain_strong``, commits 79d8a98 and 6f328bd). A
+  replica low-pass at 6 kHz instead of 3 kHz still lost that bit. Not
+  fixed; chain_bit_errors_300mv is listed in signoff/pending.
+
 3 Bias and comparator
 =====================
 
@@ -230,6 +305,45 @@ named.
   (the same 280 um in all) and the starved pull-up two units of l = 10 um. A
   scan of every device size in cells/ at each corner and at 0, 27 and 70 C
   now finds no size without a model.
+
+3.11 Wake stage's own pole short of 18 kHz
+  The wake stage's first pole is set by XMG1's Miller capacitance, so its
+  product with the gain is nearly fixed at about 20 MHz, and at 18 kHz the
+  gain falls to about 60 dB at ss_1v62_0c with 0.8 V of common mode
+  (``cmp_dc``). Shorter XMG1 devices lost gain or moved the trip point 1 to
+  2 mV. XMG1 is now l = 0.5 um (7.6 kHz at tt_1v80_27c) and each input has
+  a 30 kHz RC, which takes the ripple down about 70 times for about 26 us
+  of lag.
+
+3.12 Input filter at 13.6 kHz
+  The first input RC sat at 13.6 kHz instead of 18, because the pair's gate
+  capacitance (about 1.5 pF) was not counted. The resistor is now
+  l = 207 um (1.2 MOhm).
+
+3.13 First slicer ended pulses 90 us late
+  The slicer's first stage drove an 80 um2 gate from a high-impedance node
+  that swung rail to rail at about 2 mV/us, so data fell 90 us after the
+  chip. Gain-limit diodes now hold slice1 near its trip, and a w = 4,
+  l = 5 um second-stage device follows it. A w = 1, l = 1.25 um device
+  moved the built-in offset to +1.9 to +4.9 mV across the corners.
+
+3.14 Recovery timers five times short
+  The recovery cell's w = 1, l = 4 um PMOS copies of ibn_cmp carried 11 nA
+  rather than the 2.5 nA that their width implies, so the timers ran five
+  times short and the idle current was 10.8 nA. The copies are now
+  l = 16 um units, 2.38 nA within 1 % over the three corners.
+
+3.15 Duration timer armed at once
+  The timer comparator's enable switch sat below its current source, and
+  its charge hit the tail at turn-on and coupled through the pair's well
+  into the output, so the arm latch set the moment the carrier clipped (at
+  0 ms at ss and ff). Every enable switch is now on the supply side.
+
+3.16 Pull cut short at ss
+  At ss the pull stepped amp_out up about 400 mV, which the clamp could not
+  hold off gate_main, so det_main rose back over the clip level and ended
+  the pull and the blanking after 16 us, and data rose once after the
+  300 mV burst. The fire signal is now latched until the blanking ends.
 
 4 Testbenches
 =============
@@ -288,6 +402,25 @@ named.
   det_main's rest level from the amplifier's run (5 s at ss), and the DAC
   row is held by a short bench of the detector's offsets alone
   (``model_trim``, 11 s at ss).
+
+4.7 Bias share read the bench's copies, not the bias
+  amp_noise_bias_share read 3.55 uV at ff_1v98_70c on the extracted
+  amplifier against 0.57 uV on the schematic. The per-device .noise
+  breakdown at ff gives the bias tree 0.517 uV on the extracted amplifier
+  and 0.555 uV on the schematic, so no bias noise enters through the
+  layout. The row takes the square root of the difference of two
+  amplifier copies' output noise, and with the extracted amplifier the
+  copies' gains differed by 0.68 % (12.037 against 11.955), which alone
+  makes 3.5 uV. The extracted netlist does couple the bias lines (fgate to
+  ps 2.95 fF, ibn_amp to ps 3.29 fF, nbias to pgate, rfd, rfm and rfg 0.5
+  to 1.8 fF), but with XMGH gone (design note 2.14) the copies agree again
+  and the row reads 0.43 to 0.59 uV. Which coupling made the gains differ
+  was not isolated.
+
+4.8 Strong-frame bench without the recovery cell
+  When the chain bench was split, the new ``chain_strong`` bench listed the
+  leaf cells without the recovery cell, and every run stopped with "unknown
+  subckt" for xrecovery. Every command bench now lists it.
 
 5 Layout
 ========
@@ -351,8 +484,10 @@ named.
   to 70 C, because the DAC's correction grows with absolute temperature while
   the offset does not, so the row holds only where the part lands in the top
   part of its step at 27 C. The holds tried for the release (design note
-  1.10) landed it the same way. Not fixed; the row is listed in
-  signoff/pending.
+  1.10) landed it the same way. Fixed by the trim target of 1.65 mV, which
+  centres the threshold in the window: 1.70 mV at 0 C and 1.47 mV at 70 C
+  (code 24, ``threshold_offset_low`` through ``signoff sim`` on commit
+  fbf72af).
 
 5.9 Overload charged the Rf pair's middle node
   Under a 100 mV burst the pair charges rfm to the peak of amp_out, about
@@ -363,7 +498,9 @@ named.
   (``chain_bit_errors_overload``, CI run of 0182e62; 86 and 80 mV at
   tt_1v80_27c and ff_1v98_70c, where the frame decoded). With equal T arms
   on the extracted amplifier the offset was 430 mV (overload case run alone
-  at ss). Not fixed; the row is listed in signoff/pending.
+  at ss). Fixed by the recovery cell, which ties x, rfm and fb together
+  for a short time after a long clipped carrier ends (design notes 2.14 and
+  2.15).
 
 5.10 Tuning capacitance from the schematic amplifier
   The coil's tuning capacitor took the macro's input capacitance as
