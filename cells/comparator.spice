@@ -68,13 +68,16 @@ XMG1  stage2  stage1  vss  vss  sky130_fd_pr__nfet_01v8 w=10   l=0.5 ad=2.9  as=
 * ----------------------------------------------------------------------------
 * Slicer
 * ----------------------------------------------------------------------------
-* The slice_main device is drawn 8 % narrower, which builds in about 3 mV:
+* The slice_main device is drawn 11 % narrower, which builds in about 4 mV:
 * the stage stays high while slice_main is above slice_half less that offset.
+* With 3 mV a mismatch sample of threshold_mismatch held the slicer low under
+* every code, since 3 mV is under three sigma of the slicer pair, the one-way
+* pair and the followers together.
 * A diode on each side holds slice1 within tens of millivolts of its trip,
 * and with XMK3's gate it makes the pole at slice1 that filters the ripple
 * left after the detector's own low-passes.
 
-XMJ1  slice_mirror slice_main slice_tail slice_tail sky130_fd_pr__pfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 96 um2, 3 mV short
+XMJ1  slice_mirror slice_main slice_tail slice_tail sky130_fd_pr__pfet_01v8 w=23.2 l=4 ad=6.73 as=6.73 pd=46.98 ps=46.98 $ 93 um2, 4 mV short
 XMJ2  slice1  slice_half slice_tail slice_tail sky130_fd_pr__pfet_01v8 w=26.2 l=4 ad=7.6 as=7.6 pd=53.0 ps=53.0
 XMK1  slice_mirror slice_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMK2  slice1  slice_mirror vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=10  ad=1.16 as=1.16 pd=8.58   ps=8.58

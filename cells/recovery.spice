@@ -2,7 +2,7 @@
 * recovery.spice  amplifier hold and blanking after a strong carrier
 * ============================================================================
 
-.subckt recovery vdd vss det_main det_rep hold hold_amp ibn_cmp blank pull
+.subckt recovery vdd vss det_main det_rep hold ibn_cmp blank pull
 
 * ----------------------------------------------------------------------------
 * Clip detector
@@ -148,18 +148,41 @@ XMQI1 bdone bdb   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.
 * ----------------------------------------------------------------------------
 * Outputs
 * ----------------------------------------------------------------------------
-* blank = hold or fire
+* start-up tail
+* The amplifier stays tied until hold falls, because its top source comes up
+* only some 8 ms after the supply at ff_1v98_70c, and a release at the
+* bias cell's early trip sent amp_out to the rail while the clamps were
+* about to let go. hd then holds the blanking about 300 us past hold, so that
+* the step of the ties' release reaches the replica first. The trip's
+* pull-up is cut once it has tripped.
+XMHR  hd     hold  vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHW  hs1    hold  vdd  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch on the supply side
+XMHS  hd     ibn_cmp hs1 vdd  sky130_fd_pr__pfet_01v8 w=1    l=16  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4 nA
+XCH   vss    hd    vss  vss   sky130_fd_pr__pfet_01v8 w=17   l=16  ad=4.93 as=4.93 pd=34.58 ps=34.58 $ about 1.9 pF, about 300 us to one NMOS drop
+XMHN  hdb    hd    vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=2   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHU  hu1    ibn_cmp vdd vdd  sky130_fd_pr__pfet_01v8 w=1    l=8   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.8 nA until tripped
+XMHC  hdb    hdone hu1  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cut once tripped
+
+* hdone = NOR(hdb, hold)
+XMHD0 hd1    hdb   vdd  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHD1 hdone  hold  hd1  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHD2 hdone  hdb   vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHD3 hdone  hold  vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* blank = hold or hdb or fire
 XMOB0 ob1    hold  vdd  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMOB1 blankb fire  ob1  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOB6 ob2    hdb   ob1  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOB1 blankb fire  ob2  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOB2 blankb hold  vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOB7 blankb hdb   vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOB3 blankb fire  vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOB4 blank  blankb vdd vdd   sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives four clamp and gate inputs
 XMOB5 blank  blankb vss vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* pull = hold_amp or pulse
-XMOP0 op1    hold_amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pull = hold or pulse
+XMOP0 op1    hold  vdd  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOP1 pullb  pulse op1  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMOP2 pullb  hold_amp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOP2 pullb  hold  vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOP3 pullb  pulse vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOP4 pull   pullb vdd  vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives one gate
 XMOP5 pull   pullb vss  vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -214,6 +237,13 @@ cw_bdone  bdone  vss 2f
 cw_ob1    ob1    vss 1f
 cw_blankb blankb vss 2f
 cw_op1    op1    vss 1f
+cw_hs1    hs1    vss 1f
+cw_hd     hd     vss 3f
+cw_hdb    hdb    vss 2f
+cw_hu1    hu1    vss 1f
+cw_hd1    hd1    vss 1f
+cw_hdone  hdone  vss 2f
+cw_ob2    ob2    vss 1f
 cw_pullb  pullb  vss 2f
 
 .ends recovery

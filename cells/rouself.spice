@@ -17,8 +17,10 @@ xcomparator vdd vss det_main det_rep slice_main slice_half blank ibn_cmp data co
 * ----------------------------------------------------------------------------
 * Bias, start-up and recovery
 * ----------------------------------------------------------------------------
+* The bias cell's early release, hold_amp, is not used here: the recovery
+* cell ties the amplifier until hold itself falls.
 xbias       vdd vss iref hold vmid ibn_amp ibn_aux ibp_det ibp_dac ibn_cmp hold_amp bias
-xrecovery   vdd vss det_main det_rep hold hold_amp ibn_cmp blank pull recovery
+xrecovery   vdd vss det_main det_rep hold ibn_cmp blank pull recovery
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads between blocks

@@ -26,20 +26,20 @@ XMU   unit_gate unit_gate vss vss sky130_fd_pr__nfet_01v8 w=15.4 l=10 ad=4.47 as
 * short of binary, because the model's current per micron still rises from
 * 8 to 64 um of width.
 
-XMS4  out   trim4     tail4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS4  out   trim4     tail4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMB4A tail4 unit_gate vss   vss sky130_fd_pr__nfet_01v8 w=62.5 l=10 ad=18.1 as=18.1 pd=125.58 ps=125.58 $ 16 LSB, two halves
 XMB4B tail4 unit_gate vss   vss sky130_fd_pr__nfet_01v8 w=62.5 l=10 ad=18.1 as=18.1 pd=125.58 ps=125.58
 
-XMS3  out   trim3     tail3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS3  out   trim3     tail3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMB3  tail3 unit_gate vss   vss sky130_fd_pr__nfet_01v8 w=62.5 l=10 ad=18.1 as=18.1 pd=125.58 ps=125.58 $ 8 LSB
 
-XMS2  out   trim2     tail2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS2  out   trim2     tail2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMB2  tail2 unit_gate vss   vss sky130_fd_pr__nfet_01v8 w=31.3 l=10 ad=9.1 as=9.1 pd=63.18 ps=63.18 $ 4 LSB
 
-XMS1  out   trim1     tail1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS1  out   trim1     tail1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMB1  tail1 unit_gate vss   vss sky130_fd_pr__nfet_01v8 w=15.8 l=10 ad=4.58 as=4.58 pd=32.18 ps=32.18 $ 2 LSB
 
-XMS0  out   trim0     tail0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS0  out   trim0     tail0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMB0  tail0 unit_gate vss   vss sky130_fd_pr__nfet_01v8 w=8  l=10 ad=2.32 as=2.32 pd=16.58  ps=16.58  $ 1 LSB, 80 um2
 
 * ----------------------------------------------------------------------------

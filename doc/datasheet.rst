@@ -12,20 +12,26 @@ rouself 125 kHz wake-up receiver macro
 rouself is a 125 kHz inductive wake-up receiver hard macro on SKY130 for 1.62
 to 1.98 V and 0 to 70 C. A tuned coil outside the macro drives its single
 input pin. A capacitive-feedback amplifier raises the carrier by about 22 dB,
-a subthreshold NMOS source-follower envelope detector turns the carrier's
-amplitude into a small rise of det_main, and a two-stage open-loop comparator
-compares det_main with an unexcited replica, det_rep, whose level a 5-bit
-binary-weighted current DAC sets. The data pin is high while a carrier above
-the trimmed threshold of 1.0 to 2.0 mV peak is present. A mirror tree fed by
-a 20 nA reference sets every current, so no block current follows the supply.
+and a subthreshold NMOS source-follower envelope detector turns the carrier's
+amplitude into a rise of det_main. A wake stage compares det_main with an
+unexcited replica, det_rep, whose level a 5-bit binary-weighted current DAC
+sets, and a slicer stage compares it with a held fraction of its own peak,
+so that a pulse ends when the envelope has fallen to about 0.6 of its peak
+rather than to the fixed threshold. The data pin is high while both stages
+are high, that is while a carrier above the trimmed threshold of 1.0 to
+2.0 mV peak is present. After a long carrier that clipped the amplifier, a
+recovery timer resets the amplifier's feedback network and holds data low
+for under 0.5 ms. A mirror tree fed by a 20 nA reference sets every
+current, so no block current follows the supply.
 
 The amplifier is a current-reuse inverter OTA whose current comes from a
 mirrored PMOS source above it. Ci and Cf are cap_mim_m3_1 units (A = Ci/Cf
 near 15.4 with the devices' overlap in Cf), and Rf is an odd-symmetric PMOS
 pseudo-resistor. The core is drawn by a klayout.db script with its Ci/Cf
 array common-centroid, and every figure that holds the amplifier comes from
-its extracted netlist. The other blocks are simulated from their
-schematics with estimated wire loads.
+its extracted netlist. The other blocks (detector, trim DAC, comparator,
+bias and recovery timer) are simulated from their schematics with
+estimated wire loads.
 
 The macro holds no logic. The host keeps the trim code, drives trim[4:0] as
 static levels and decodes the Manchester data itself.
@@ -37,19 +43,21 @@ The block diagram below shows the signal path and the bias.
                             +---- Cf || Rf ----+
                             |                  |
     lf_in --+-- Ci ---------+--[ inverter OTA ]-+-- amp_out
-            |                                        |
-          coil                                       Cc
-       (outside)                                     |
-                                           [ follower + hold C ]-- det_main --+
-                                                                              |   +------------+
-                                                                              +-->| comparator |--> data
-                                                                              +-->|  2 stages  |
-                                                                              |   +------------+
-                              trim[4:0] -->[ 5-bit DAC ]                     |
-                                                |                             |
-                                           [ replica follower + hold C ]-- det_rep
+            |                       ^                |
+          coil                 pull |                +-- Cc --[ main follower ]----- det_main --+
+       (outside)                    |                |                                        |
+                                    |                +-- x0.9 --[ half follower ]--[ one-way hold ]
+                                    |                |                                        |
+                                    |                +-- low-pass -- Cc --[ replica ]-- det_rep
+                                    |                                    ^                    |
+                                    |                  trim[4:0] --[ 5-bit DAC ]              |
+                                    |                                                         v
+                                    |                                   [ wake stage ] [ slicer ]
+                                    |                                           AND, not blank --> data
+                                    |
+                          [ recovery timer ] <-- det_main, det_rep; blank --> detector clamps
 
-    iref (20 nA) -->[ mirror tree ]--> every block's current
+    iref (20 nA) -->[ mirror tree, start-up timer ]--> every block's current
 
 2 Pins
 ======
@@ -121,9 +129,9 @@ model_threshold              at most 0.25  mV       0.003  0.019  0.019  3     a
 
 .. results-table-end
 
-The 16-bit test frame at 2 kbps decodes without error at 4 and 10 mV peak
-at every corner. At 20 mV and above the detector's slow release merges high
-chips (sections 9 and 14).
+The 16-bit test frame at 2 kbps and its 8-bit short form decode without
+error from 4 mV to the largest carrier that section 9 states for every
+corner; section 14 lists what is not met.
 
 5 Amplifier
 ===========
@@ -175,10 +183,14 @@ det_rep over 0.9 to 1.2 ms, less the operating point's difference.
 
 The procedure is product code (rouself/trim.py), used alike by the
 testbenches, by the model and by a production tester. At 27 C and 1.8 V a
-steady 1.45 mV carrier is applied. For bit 4 down to bit 0 the bit is set,
+steady 1.65 mV carrier is applied. For bit 4 down to bit 0 the bit is set,
 the chain dwells 1 ms, and data is read as its majority level over the last
 0.2 ms. The bit stays set while data is low. The result is that code plus
-one, the lowest code that wakes at 1.45 mV. The carrier is then removed for
+one, the lowest code that wakes at 1.65 mV. The target sits near the
+middle of the 1.0 to 2.0 mV window, so that a part with 3 mV of offset of
+either sign on the comparator stays inside the window at 0 and 70 C with
+its code held, since the DAC's correction grows with absolute temperature
+while an offset does not. The carrier is then removed for
 1 ms and the part is rejected if data is high. A search that ends at code
 31 with data low is out of range and rejects the part too. The code is held
 across supply and temperature.
@@ -290,7 +302,11 @@ and comparator poles. The rates are printed as log10 in the table above.
 ===============================
 
 The offsets were sampled outside CI by ``make mismatch`` on commit 0adfced,
-and doc/mismatch.md records that run, every figure below included. Each of 100 mismatch samples
+and doc/mismatch.md records that run, every figure below included. That
+commit holds the design before the half branch, the 80 nA release, the
+wake stage's input filter and the 1.65 mV trim target, with the procedure's
+target at 1.45 mV, so the figures below describe that design and were not
+run again on this one. Each of 100 mismatch samples
 at tt and 1.8 V (seeds 1 to 100) is the whole receiver deck of the threshold
 bench, so every device takes the same draw as in the sign-off's
 threshold_mismatch row. The replica's offset is read at every code and the
@@ -333,8 +349,18 @@ mV), and every one of the ten trims to the same code in both.
 9 Timing
 ========
 
+9.1 Pulse width
+---------------
+
 The data pin follows the envelope through the tank, whose time constant is
-2 L / R = 51 us, the hold capacitors, and the comparator. The frame below
+2 L / R = 51 us, the detector's release (C n UT/I near 5 us with 80 nA on
+10 pF), and the comparator. A pulse starts when the wake stage trips. At
+4 mV the wake stage also ends it, when det_main falls back through the
+trimmed margin. At 10 mV and above the slicer ends it first, when det_main
+falls below the half branch's held level less the slicer's built-in offset
+of about 3 mV, near 0.6 of the envelope's peak; above about 33 mV at lf_in
+the amplifier clips and the pulse ends a further tau ln(A/33 mV) later. The
+frame below
 is the 4 mV test frame at tt_1v80_27c, written by ``make chain`` from the
 cells of the CI run named in section 4, with the amplifier extracted: the
 carrier at lf_in, det_main and det_rep, and the data pin, which reads
@@ -342,10 +368,11 @@ carrier at lf_in, det_main and det_rep, and the data pin, which reads
 
 .. image:: chain.png
 
-The table below gives, at each corner, the worst error of a high pulse's
-width against the frame's chip (the pulse stretch) at 4, 10 and 20 mV peak,
-and the bits lost in the test frame from 4 to 100 mV peak and after the
-overload burst.
+The table below gives, at each corner, the rows of the pulse width at 4, 10
+and 20 mV peak, the slicer's delay from the end of a strong chip at
+amp_out to the fall of data (slicer bench), and the bits lost in the test
+frame from 4 to 300 mV peak and after a 2 ms, 4 mV burst followed by 0.5 ms
+without carrier.
 
 .. timing-table-begin
 
@@ -367,11 +394,35 @@ chain_bit_errors_overload  at most 0  bits  0            8           0          
 
 .. timing-table-end
 
-A high pulse stretches as the carrier grows, since the tank's decay and the
-hold's release both take longer to fall back through the threshold; at a
-fixed threshold Vth the tank alone stretches a pulse by tau ln(A/Vth - 1).
+The width error at every carrier of the chain benches, short frames
+included, is given below.
+
+.. width-table-begin
+
+.. width-table-end
+
 The largest supported carrier is the largest at which the frame decodes at
-every corner, 10 mV peak in this release (section 14).
+every corner; the README states it with the run that made it.
+
+9.2 Recovery from strong fields
+-------------------------------
+
+Under a carrier that clips the amplifier, the Rf pair charges its middle
+node towards the peak of amp_out, which would then leave amp_out off its
+rest for over a millisecond. The recovery timer watches det_main against
+det_rep: a rise of more than about 110 mV means a clipped amplifier, and
+once that has lasted about 1 ms (longer than any Manchester run of 0.5 ms)
+the timer arms. When the carrier ends it ties x, rfm and the feedback plate
+together for about 110 to 190 us, and it holds the detector clamps on and
+data low from the start of that pull until about 130 us after it, so the
+replica's low-pass settles from the pull's step. The blanking ends within
+the wake-up telegram's separation bit of 0.5 ms after a 100 mV burst. A
+weak carrier burst never clips the amplifier and never fires the pull.
+The table below gives the recovery rows at each corner.
+
+.. recovery-table-begin
+
+.. recovery-table-end
 
 10 Power
 ========
