@@ -18,12 +18,22 @@ XMP1  turn      turn      vdd vdd sky130_fd_pr__pfet_01v8 w=8  l=10 ad=2.32 as=2
 XMP2  unit_gate turn      vdd vdd sky130_fd_pr__pfet_01v8 w=8  l=10 ad=2.32 as=2.32 pd=16.58  ps=16.58
 XMU   unit_gate unit_gate vss vss sky130_fd_pr__nfet_01v8 w=15.4 l=10 ad=4.47 as=4.47 pd=31.38 ps=31.38 $ sets the LSB per 8 um, 0.52 nA
 
+* The switches' edges couple into unit_gate through the branches' gates, and
+* at ff_1v98_70c the step from 00000 to 01111 kicked det_rep 1.5 mV past its
+* final level, over the margin, so the gate line carries about 20 pF more.
+XCU0  vss unit_gate vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate-line decoupling, six units, well at vss
+XCU1  vss unit_gate vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCU2  vss unit_gate vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCU3  vss unit_gate vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCU4  vss unit_gate vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCU5  vss unit_gate vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * ----------------------------------------------------------------------------
 * Branches
 * ----------------------------------------------------------------------------
-* Switches are long and narrow so that an open branch leaks well under a
-* picoampere at ff and 70 C. The wide branches are drawn 1 to 2.4 percent
-* short of binary, because the model's current per micron still rises from
+* Switches are narrow and 2 um long, so that an open branch leaks a few
+* picoamperes at ff and 70 C against an LSB of 0.5 nA, with little charge.
+* The wide branches are drawn 1 to 2.4 percent short of binary, because the model's current per micron still rises from
 * 8 to 64 um of width.
 
 XMS4  out   trim4     tail4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
