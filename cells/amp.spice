@@ -237,7 +237,9 @@ XMFB7  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.5
 XMFB8  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Cf is one T network around the pair, four units on each arm from x and fb
-* to rfm, about 209 fF from x to fb, so A0 = 16. rfm must sit halfway between
+* to rfm, about 200 fF from x to fb, so A0 near 16.6. The arms are 4 %
+* below A0 = 16, because the half branch's load on amp_out costs 0.4 dB at
+* ff_1v98_70c (design notes, Layout). rfm must sit halfway between
 * x and fb at the carrier or the pair rectifies it. The pair's shared n-well
 * puts about 48 fF from rfm to vss (extraction; the MOS model leaves the
 * well out), so the fb arm is larger than the x arm: by 80 fF, the well and
@@ -245,14 +247,14 @@ XMFB8  fb rfg rfm rfm sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.5
 * netlist (design notes, Layout).
 * The gate takes its swing from rfm alone, so that no charge for the gate's
 * swing passes through x.
-XCBB0 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72 $ 95 fF each, x arm 382 fF
-XCBB1 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72
-XCBB2 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72
-XCBB3 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72
-XCBA0 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.41 l=7.41 $ 115 fF each, fb arm 462 fF, 80 fF above the x arm
-XCBA1 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.41 l=7.41
-XCBA2 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.41 l=7.41
-XCBA3 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.41 l=7.41
+XCBB0 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.56 l=6.56 $ 91 fF each, x arm 364 fF
+XCBB1 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.56 l=6.56
+XCBB2 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.56 l=6.56
+XCBB3 x   rfm sky130_fd_pr__cap_mim_m3_1 w=6.56 l=6.56
+XCBA0 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.26 l=7.26 $ 111 fF each, fb arm 444 fF, 80 fF above the x arm
+XCBA1 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.26 l=7.26
+XCBA2 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.26 l=7.26
+XCBA3 fb  rfm sky130_fd_pr__cap_mim_m3_1 w=7.26 l=7.26
 XCRM0 rfm rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 400 fF gate coupling, large against the chain and the pair's gates
 XCRM1 rfm rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XCRM2 rfm rfg sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
@@ -279,8 +281,13 @@ XMGS1 mg4 nbias mg5 vss    sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 p
 XMGS2 mg5 nbias vss vss    sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMGI  rfg rfm rfd vss      sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ isolation, gate on rfm so that it conducts at every corner
 
-* While hold is asserted rfg sits at vss and the pair conducts freely, so that
-* x reaches its operating point in well under a millisecond.
-XMGH  rfg hold vss vss     sky130_fd_pr__nfet_01v8 w=0.42 l=8  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up pull-down, long to leak little at ff
+* While hold is asserted x, rfm and fb are tied together, so that x and
+* amp_out reach their operating point at once and rfm sheds the charge that a
+* strong carrier pumps onto it. Rf's gate is left to its chain. A gate pulled
+* to vss has to climb back by 0.2 to 0.4 V once released, and XCRM carries
+* that climb onto rfm while the pair is already slow, which left amp_out
+* 38 mV low 1 ms after a strong burst at ss_1v62_0c.
+XMSF  fb hold x vss        sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum charge on release, leaks fA
+XMSM  rfm hold x vss       sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends amp

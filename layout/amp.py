@@ -560,8 +560,8 @@ def draw_inverter(d):
 # devices, to keep rfm and rfg short. The fb arm's units are larger than the
 # x arm's by about the pair's n-well capacitance to vss, so that rfm stays
 # halfway between x and fb at the carrier (cells/amp.spice gives the sizes).
-ARM_X  = 6.72
-ARM_FB = 7.41
+ARM_X  = 6.56
+ARM_FB = 7.26
 RF_ROW = [
     # XMFA0 to XMFA8 (x) and XMFB0 to XMFB8 (fb) as fingers around rfm
     ("XMF",  ["x", "rfm", "fb", "rfm"] * 4 + ["x", "rfm", "fb"], [0.25] * 18, 8.0, "rfg", "p", "rfm"),
@@ -577,7 +577,8 @@ RF_ROW = [
     ("XCBA3", "fb",  "rfm", ARM_FB),
     ("XCRM2", "rfm", "rfg", CAP_SIDE),
     ("XCRM3", "rfm", "rfg", CAP_SIDE),
-    ("XMGH", ["rfg", "vss"],               [8],          0.42, "hold",  "n", "vss"),
+    ("XMSF", ["fb", "x"],                  [0.5],        0.42, "hold",  "n", "vss"),
+    ("XMSM", ["rfm", "x"],                 [0.5],        0.42, "hold",  "n", "vss"),
     ("XMGI", ["rfg", "rfd"],               [1],          0.42, "rfm",   "n", "vss"),
     ("XMGF", ["vss", "rfs"],               [0.25],       8.0,  "rfm",   "p", "rfs"),
     ("XMGM", ["rfr", "rfs"],               [0.25],       8.0,  "rfr",   "p", "rfs"),
