@@ -124,6 +124,29 @@ named.
   0.23 uW more (2.83 uW at tt_1v80_27c and 2.82 uW at slow process, 70 C,
   ``power``).
 
+1.16 Slicer's offset under three sigma
+  With the slicer's built-in offset at about 3 mV, mismatch sample 5 of
+  threshold_mismatch held the slicer low under a steady carrier at every
+  code, so the trim ended at code 31 with data low and rejected the part
+  (whole sign-off run of commit 6f328bd). 3 mV is under three sigma of the
+  slicer pair, the one-way pair and the followers together. The offset is
+  now about 4 mV (slice_main's device 11 % narrower): sample 5 trims to
+  code 23 and reads 1.07 mV at 70 C, and the slicer's delay at ff_1v98_70c
+  is 64.2 us (``signoff sim``). 5 mV gave 108 us there, since the one-way
+  hold holds only about 0.3 of the envelope at ff.
+
+1.17 Code step kicked the replica past the margin
+  At ff_1v98_70c the start-up bench's step from code 00000 to 01111 at
+  60 ms raised data for 130 us in both ramps (``startup``, 4 toggles), with
+  the 40 nA and the 80 nA release alike. det_rep fell 1.5 mV past its final
+  level and came back over some hundreds of microseconds, while the margin
+  at that corner and code is about 0.6 mV. Shorter switches (l = 2 um
+  instead of 8) did not change it. The switches' edges couple through the
+  branches' gates into unit_gate, whose large gate capacitance settles
+  slowly at the diode's nA, and the DAC's LSB is now four times the first
+  cut's. unit_gate now carries six more MOS capacitor units (about 20 pF),
+  and the bench reads 0 toggles at ff (``signoff sim``).
+
 2 Amplifier
 ===========
 
@@ -248,6 +271,18 @@ named.
   and one bit was wrong (``chain_strong``, commits 79d8a98 and 6f328bd). A
   replica low-pass at 6 kHz instead of 3 kHz still lost that bit. Not
   fixed; chain_bit_errors_300mv is listed in signoff/pending.
+
+2.18 Amplifier released before its top source was up
+  With the ties of design note 2.14 driven by the bias cell's early
+  release, amp_out went to the rail at ff_1v98_70c when the ties opened at
+  about 7 ms, because the top source's gate filter, a weak-inversion
+  device that saturates, brings the source up only some 8 ms after the
+  supply. amp_out was still 1.35 V when hold fell at 13.9 ms, and the
+  clamps' release gave det_main 23 mV over det_rep (``startup``, whole
+  sign-off run of commit 6f328bd). The recovery cell now ties the
+  amplifier until hold itself falls and holds the blanking about 300 us
+  past it, and the bias cell's early release is no longer used in the
+  macro.
 
 3 Bias and comparator
 =====================
