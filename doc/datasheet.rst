@@ -493,9 +493,10 @@ Tuning capacitor, 225 pF less the macro    pF    221.83       221.41      222.22
 The amplifier core is drawn by layout/amp.py: a common-centroid Ci/Cf
 array of 32 Ci units inside a ring of dummy units, the decoupling MOS
 capacitor under the array, the input devices in guard rings, the top
-source's units around their diode, and the Rf pair with its T network
-below the array. It is DRC and LVS clean in Magic and netgen inside the
-sign-off.
+source's units around their diode, and the Rf pair with its T network,
+its gate chain and the two ties that the recovery timer closes (x to fb and
+x to rfm) below the array. It is DRC and LVS clean in Magic and netgen
+inside the sign-off. The other blocks are not drawn yet.
 
 .. image:: amp_layout.png
 

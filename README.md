@@ -2,20 +2,26 @@
 
 rouself is a 125 kHz inductive wake-up receiver hard macro for SKY130 at 1.62 to
 1.98 V and 0 to 70 C. A tuned coil drives its single input pin. A
-capacitive-feedback amplifier raises the carrier by about 22.7 dB, a subthreshold
-source-follower envelope detector turns the carrier's amplitude into a small DC
-rise, and a two-stage comparator compares that rise with an unexcited replica
-whose level a 5-bit current DAC sets. The data pin is high while a carrier above
-the trimmed threshold of 1.0 to 2.0 mV peak is present. A mirror tree fed by a
-20 nA reference sets every current, so no block current follows the supply.
+capacitive-feedback amplifier raises the carrier by about 22 dB, and a
+subthreshold source-follower envelope detector turns the carrier's amplitude
+into a DC rise. A wake stage compares that rise with an unexcited replica whose
+level a 5-bit current DAC sets, and a slicer stage compares it with a held
+fraction of its own peak, so that a pulse ends near 0.6 of the envelope's peak
+rather than at the fixed threshold. The data pin is high while both stages are
+high, that is while a carrier above the trimmed threshold of 1.0 to 2.0 mV
+peak is present. After a long carrier that clipped the amplifier, a recovery
+timer ties the amplifier's feedback network for a short time and holds data
+low for under 0.5 ms. A mirror tree fed by a 20 nA reference sets every
+current, so no block current follows the supply.
 
 ```
- coil                            amp                      detector                    comparator
- EMF--Rs--L--+-- lf_in --Ci--+--[OTA]--+-- amp_out --Cc-- main follower -- det_main --+
-             |               +---Cf----+     |                                       +--[>>]-- data
-           C_tune            +---Rf----+     +--lowpass--Cc-- replica -- det_rep ----+
-             |                                                  ^
-            vss                                  trim[4:0] -- trim_dac
+ coil                            amp                      detector                         comparator
+ EMF--Rs--L--+-- lf_in --Ci--+--[OTA]--+-- amp_out --Cc-- main follower ------- det_main --+--[wake]---+
+             |               +---Cf----+     |                                            |           AND-- data
+           C_tune            +---Rf----+     +--x0.9-- half follower, one-way hold ------+--[slicer]-+
+             |                   ^           +--lowpass--Cc-- replica --------- det_rep --+
+            vss             tie  |                                ^
+                   recovery timer (det_main, det_rep) -- blank    trim[4:0] -- trim_dac
  iref -- bias (mirror tree, start-up timer) -- every block
 ```
 
