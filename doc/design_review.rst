@@ -244,3 +244,82 @@ is named.
        the RC is gone.
      - ``cmp_tran`` (row comparator_ripple): 0, 0 and 0 toggles: met.
        chain_width_4mv is not met (R13).
+
+4 Findings on the dynamic-range plan
+====================================
+
+The second and third steps were read against the plan for range, and the
+plan was revised before the detector, the comparator and the recovery were
+changed. Each finding below carries its fix and the run that covers it.
+Figures are at tt_1v80_27c, ss_1v62_0c and ff_1v98_70c in that order, from
+the whole sign-off run of commit 6a52445 (``signoff run
+signoff/rouself.toml``, the amplifier extracted, the other blocks from
+their schematics) unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 26 33
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R21
+     - A half branch with only a slower sink attacks and releases alike and
+       never holds the peak.
+     - high
+     - A half follower matched to main (80 nA, 10 pF) charges slice_half
+       through a one-way stage, released by a 40 MOhm poly resistor on
+       5 pF (200 us) to a node set from det_rep; slice_main is its twin
+       from det_main; the slicer has a built-in offset of about 4 mV
+       (design notes 1.12, 1.13, 1.16).
+     - ``slicer`` (row slicer_delay): 50.2, 47.5 and 64.2 us: met; its
+       fault, fault_slicer, is caught. ``chain``: chain_width_20mv 19.0,
+       16.1 and 23.7 us: met; chain_width_10mv has no value at ff, where
+       the 10 mV frame loses 5 bits (listed in signoff/pending).
+   * - R22
+     - A release device for large rises alone leaves the 4 mV pulses on
+       the old lag.
+     - high
+     - Main and replica release by their sinks alone, 80 nA on 10 pF,
+       with the DAC's LSB scaled alike (design note 1.15).
+     - ``chain`` (row chain_width_4mv): 33.5, 16.7 and 45.5 us: met.
+   * - R23
+     - A faster release makes the wake stage chatter at the end of 4 mV
+       pulses.
+     - high
+     - A 30 kHz RC on each wake input and the stage's own pole near 8 kHz,
+       about 70 times down at 125 kHz (design notes 3.11, 3.12).
+     - ``cmp_ramp`` (row comparator_ramp_toggles): 0, 0 and 0 extra
+       toggles: met. comparator_ripple 0, 0 and 0; chain_bit_errors at
+       4 mV 0, 0 and 0.
+   * - R24
+     - A reset of the amplifier after a strong field steps amp_out and
+       wakes the host.
+     - high
+     - The recovery cell fires only after about 1 ms of clipping, and the
+       detector clamps and the data gate stay held from the start of the
+       tie until about 130 us after it (design notes 2.15, 3.14 to 3.16).
+     - ``amp_recover`` (row amp_recover_quiet): 0, 0 and 0; blanking ends
+       370, 433 and 284 us after the burst (row amp_recover_blanking, at
+       most 500 us): met. ``chain_strong`` (row chain_quiet_after_burst):
+       0, 0 and 1 rising edge; the miss at ff is listed in signoff/pending.
+   * - R25
+     - A passive bound on rfm cannot bring amp_out back within 20 mV in
+       1 ms.
+     - high
+     - An active tie of x, rfm and fb while the recovery fires, rather
+       than a pull of Rf's gate, which left 37.6 mV at ss (design notes
+       2.14, 2.18).
+     - ``amp_recover`` (row amp_recover_shift): 16.3, 19.2 and 9.2 mV:
+       met. ``chain_strong`` (row chain_bit_errors_overload): 0, 0 and 0
+       bits: met.
+   * - R26
+     - A trigger from any long carrier blanks a telegram after a weak
+       carrier burst.
+     - medium
+     - The trigger also needs det_main about 110 mV over det_rep, which
+       only a clipped amplifier gives.
+     - ``chain_strong`` (row chain_bit_errors_weak_burst): 0, 0 and 0
+       bits: met.
