@@ -160,7 +160,10 @@ designing.
 
 The whole sign-off run of commit 6a52445 spent 2165 s in its rows (36
 minutes on 8 cores, with a `make chain` run beside it for its first 20
-minutes), over the budget of 30 minutes. The threshold bench's 23 runs
+minutes), over the budget of 30 minutes. The CI run of commit dac591b (`.ci/run` in a
+fresh clone with an empty HOME) took 33.2 minutes on 8 cores, ended with
+SIGNOFF PASS for amp.toml and SIGNOFF OPEN for rouself.toml, and wrote a
+values file identical to that run's. The threshold bench's 23 runs
 are the largest share of its CPU time, and each of them is slower than on
 the first cut, whose CI run of 0adfced took 24.0 minutes. The longest
 single runs of that earlier run are listed below, from the run folders'
