@@ -178,7 +178,8 @@ def _frame_figures(label, times, data, vdd, bits, chip_sequence, start_s=None):
     if errors is None:
         print(f"width_{label}: pulse count differs from the frame")
         _, rising, falling = manchester.edges(times, data, vdd)
-        print(f"edges_{label}: rising at {_microseconds(rising)}; falling at {_microseconds(falling)} us")
+        print(f"edges_{label}: rising at {_microseconds(rising)}; "
+              f"falling at {_microseconds(falling)} us")
     else:
         print(f"width_error_{label}_us = {manchester.worst(errors) * 1e6:.1f}")
 
