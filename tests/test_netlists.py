@@ -39,6 +39,44 @@ def test_script_prints_every_group():
 
 
 # ----------------------------------------------------------------------------
+# Power bench's split copy of the macro
+# ----------------------------------------------------------------------------
+
+def _macro_lines(text):
+    return [line.split() for line in text.splitlines()
+            if re.match(r"^(x|cw_)\w+\s", line)]
+
+
+def _split_as_macro(fields):
+    """A split-copy line with its supply and s_ prefixes taken back off."""
+    name, nets = fields[0], []
+    for net in fields[1:]:
+        if net.startswith("s_vdd_"):
+            nets.append("vdd")
+        elif net == "0":
+            nets.append("vss")
+        else:
+            nets.append(net[2:] if net.startswith("s_") else net)
+    return [name] + nets
+
+
+def test_power_split_copy_matches_the_macro():
+    macro = open("cells/rouself.spice").read()
+    body = macro[macro.index(".subckt rouself"):macro.index(".ends rouself")]
+    bench = open("benches/power.sp").read()
+    split = bench[bench.index("* split:begin"):bench.index("* split:end")]
+    assert [_split_as_macro(fields) for fields in _macro_lines(split)] == _macro_lines(body)
+
+
+def test_power_split_copy_gives_each_block_its_own_supply():
+    bench = open("benches/power.sp").read()
+    split = bench[bench.index("* split:begin"):bench.index("* split:end")]
+    supplies = [fields[1] for fields in _macro_lines(split) if fields[0].startswith("x")]
+    assert supplies == [f"s_vdd_{name}" for name in
+                        ("amp", "detector", "trim_dac", "comparator", "bias", "recovery")]
+
+
+# ----------------------------------------------------------------------------
 # Results table
 # ----------------------------------------------------------------------------
 
