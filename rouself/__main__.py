@@ -5,15 +5,16 @@
 import argparse
 import os
 import re
+import resource
 import sys
 
 import numpy as np
 
 from . import blocks, manchester, mismatch, model, model_runs, trim
 from .ngspice import SimulationError
-from .receiver import (BURST_LEVEL, BURST_S, BURST_START_S, OVERLOAD_FRAME_START_S,
-                       PATTERN_START_S, SHORT_BITS, TRIM_TEMP, TRIM_VDD, WEAK_FRAME_START_S,
-                       Receiver, threshold_search)
+from .receiver import (BURST_LEVEL, BURST_S, BURST_START_S, FRAME_STEP_S,
+                       OVERLOAD_FRAME_START_S, PATTERN_START_S, SHORT_BITS, TRIM_TEMP, TRIM_VDD,
+                       WEAK_FRAME_START_S, WEAK_STEP_S, Receiver, threshold_search)
 
 PATTERN = "tests/cases/pattern.txt"
 
@@ -50,7 +51,9 @@ def _trimmed(receiver):
 
 
 def _report_time(receiver):
-    print(f"time: {receiver.wall_s():.0f} s of wall clock for "
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"time: {receiver.wall_s():.0f} s of wall clock and "
+          f"{usage.ru_utime + usage.ru_stime:.0f} s of CPU for "
           f"{receiver.simulated_s * 1e3:.1f} ms simulated")
 
 
@@ -66,8 +69,10 @@ def _transistor_threshold(comparator_offset_mv=0.0):
         return None, None
     receiver.set_conditions(temp, vdd)
     threshold_mv, trials = threshold_search(receiver, code)
-    for carrier_mv, woke in trials:
-        print(f"trial: {carrier_mv:.3f} mV, {'wakes' if woke else 'quiet'}")
+    for carrier_mv, woke, confirmed in trials:
+        print(f"trial: {carrier_mv:.3f} mV, {'wakes' if woke else 'quiet'}"
+              f"{' to the end' if confirmed and woke else ''}"
+              f"{'' if confirmed else ' (first half)'}")
     _report_time(receiver)
     if threshold_mv is None:
         print("threshold: no wake-up level inside the search range")
@@ -244,9 +249,11 @@ def chain(plot_path=None):
     traces = ("v(lf_in)", "v(xmacro.det_main)", "v(xmacro.det_rep)") if plot_path else ()
     records = {}
     for carrier_mv in CHAIN_CARRIERS_MV:
-        times, data, extra = receiver.pattern(code, carrier_mv, traces)
+        quiet = carrier_mv < 1.0
+        times, data, extra = receiver.pattern(code, carrier_mv, traces,
+                                              WEAK_STEP_S if quiet else FRAME_STEP_S)
         records[carrier_mv] = (times, data, extra)
-        if carrier_mv < 1.0:
+        if quiet:
             count = manchester.toggles(times, data, vdd, times[0], times[-1])
             print(f"toggles_{_quiet_label(carrier_mv)} = {count}")
             continue

@@ -33,9 +33,22 @@ WEAK_GAP_S = 0.5e-3
 WEAK_FRAME_START_S = BURST_START_S + BURST_S + WEAK_GAP_S
 WEAK_RECORD_S = WEAK_FRAME_START_S + SHORT_BITS * 2 * 250e-6 + 0.5e-3
 
-# 50 points a carrier period. At tt_1v80_27c the threshold was 1.322 mV with
-# 160 ns steps and 1.314 mV with 80 ns, and the run took 229 s against 408 s.
-STEP_S = 160e-9
+# Keyed frames take 50 points a carrier period. At tt_1v80_27c the threshold
+# was 1.322 mV with 160 ns steps and 1.314 mV with 80 ns, and the run took
+# 229 s against 408 s.
+FRAME_STEP_S = 160e-9
+
+# Carriers near or under the threshold (trim reads, wake trials and the quiet
+# frame) take 25 points a period, since the amplifier's rectification that
+# needs fine steps grows with the square of the carrier. Trapezoidal steps
+# warp the tank, whose amplitude then reads 2 % low at 320 ns, so each step's
+# tank gain is measured by a transient at that step rather than taken from
+# the AC run.
+WEAK_STEP_S = 320e-9
+CARRIER_HZ = 125e3
+CALIBRATION_MV = 1.65
+CALIBRATION_RECORD_S = 0.6e-3
+CALIBRATION_WINDOW_S = (0.5e-3, 0.6e-3)
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 
@@ -154,6 +167,7 @@ class Receiver:
         self.temp = None
         self.vdd = None
         self.gain = None
+        self.step_gains = {}
         self.simulated_s = 0.0
         self.started = time.monotonic()
 
@@ -180,6 +194,7 @@ class Receiver:
         self.session.command("ac lin 1 125k 125k")
         self.gain = self._gain_from_ac()
         self.session.command("destroy all")
+        self.step_gains = {}
 
     def _gain_from_ac(self):
         self.session.command("let tank_gain = mag(v(lf_in))")
@@ -187,6 +202,30 @@ class Receiver:
         if not (gain > 0 and math.isfinite(gain)):
             raise SimulationError(f"tank gain {gain} from the AC run is not usable")
         return gain
+
+    def step_gain(self, step_s):
+        """lf_in over EMF at 125 kHz in a transient at step_s, once per condition."""
+        if self.gain is None:
+            raise SimulationError("set_conditions must come before a transient")
+        if step_s not in self.step_gains:
+            emf = CALIBRATION_MV * 1e-3 / self.gain
+            self._parameters(0, emf, "steady")
+            self.session.command("save v(lf_in)")
+            self.session.command(f"tran {step_s:g} {CALIBRATION_RECORD_S:g} 0 {step_s:g}")
+            times = self.session.vector("time")
+            lf_in = self.session.vector("v(lf_in)")
+            self.session.command("destroy all")
+            if times[-1] < CALIBRATION_RECORD_S * 0.999:
+                raise SimulationError(f"calibration stopped at {times[-1]} s")
+            self.simulated_s += CALIBRATION_RECORD_S
+            window = (times >= CALIBRATION_WINDOW_S[0]) & (times <= CALIBRATION_WINDOW_S[1])
+            amplitude = tank_amplitude(times[window], lf_in[window])
+            gain = amplitude / emf
+            if not (0.5 * self.gain < gain < 1.5 * self.gain):
+                raise SimulationError(f"tank gain {gain:.4g} at {step_s:g} s steps is far from "
+                                      f"{self.gain:.4g} of the AC run")
+            self.step_gains[step_s] = gain
+        return self.step_gains[step_s]
 
     # ------------------------------------------------------------------------
     # Rest levels
@@ -236,16 +275,14 @@ class Receiver:
     # Transients
     # ------------------------------------------------------------------------
 
-    def _prepare(self, code, carrier_mv, envelope, extra=()):
-        if self.gain is None:
-            raise SimulationError("set_conditions must come before a transient")
-        emf = carrier_mv * 1e-3 / self.gain
+    def _prepare(self, code, carrier_mv, envelope, step_s, extra=()):
+        emf = carrier_mv * 1e-3 / self.step_gain(step_s)
         self._parameters(code, emf, envelope)
         self.session.command("save v(data) " + " ".join(extra))
 
-    def _transient(self, code, carrier_mv, stop_s, envelope, extra=()):
-        self._prepare(code, carrier_mv, envelope, extra)
-        self.session.command(f"tran {STEP_S:g} {stop_s:g} 0 {STEP_S:g}")
+    def _transient(self, code, carrier_mv, stop_s, envelope, extra=(), step_s=FRAME_STEP_S):
+        self._prepare(code, carrier_mv, envelope, step_s, extra)
+        self.session.command(f"tran {step_s:g} {stop_s:g} 0 {step_s:g}")
         times = self.session.vector("time")
         data = self.session.vector("v(data)")
         traces = {name: self.session.vector(name) for name in extra}
@@ -256,20 +293,22 @@ class Receiver:
         return times, data, traces
 
     def read(self, code, carrier_mv, dwell_s, read_s):
-        times, data, _ = self._transient(code, carrier_mv, dwell_s, "steady")
+        times, data, _ = self._transient(code, carrier_mv, dwell_s, "steady",
+                                         step_s=WEAK_STEP_S)
         return manchester.majority_high(times, data, self.vdd, dwell_s - read_s, dwell_s)
 
-    def wakes(self, code, carrier_mv):
+    def wakes(self, code, carrier_mv, confirm=True):
         """Data high within WAKE_S of a steady carrier and until WAKE_RECORD_S.
 
         The transient pauses at WAKE_S and goes on to WAKE_RECORD_S only while
-        data is still high, so a quiet trial costs half a run.
+        data is still high, so a quiet trial costs half a run. Without confirm
+        the trial ends at the pause and answers the first half alone.
         """
-        self._prepare(code, carrier_mv, "steady")
+        self._prepare(code, carrier_mv, "steady", WEAK_STEP_S)
 
         # Pause at WAKE_S
         self.session.command(PAUSE.format(time_s=WAKE_S))
-        self.session.command(f"tran {STEP_S:g} {WAKE_RECORD_S:g} 0 {STEP_S:g}")
+        self.session.command(f"tran {WEAK_STEP_S:g} {WAKE_RECORD_S:g} 0 {WEAK_STEP_S:g}")
         # The stop goes before any resume, or it fires again at the next point
         self.session.command("delete all")
         times = self.session.vector("time")
@@ -279,7 +318,7 @@ class Receiver:
         high = bool(np.all(data[times >= WAKE_S] > self.vdd / 2))
 
         # Rest of the record
-        if high and times[-1] < WAKE_RECORD_S * 0.999:
+        if confirm and high and times[-1] < WAKE_RECORD_S * 0.999:
             self.session.command("resume")
             times = self.session.vector("time")
             data = self.session.vector("v(data)")
@@ -291,8 +330,8 @@ class Receiver:
         self.simulated_s += times[-1]
         return high
 
-    def pattern(self, code, carrier_mv, extra=()):
-        return self._transient(code, carrier_mv, PATTERN_RECORD_S, "pattern", extra)
+    def pattern(self, code, carrier_mv, extra=(), step_s=FRAME_STEP_S):
+        return self._transient(code, carrier_mv, PATTERN_RECORD_S, "pattern", extra, step_s)
 
     def short_pattern(self, code, carrier_mv, extra=()):
         return self._transient(code, carrier_mv, SHORT_RECORD_S, "short", extra)
@@ -312,48 +351,91 @@ class Receiver:
         return time.monotonic() - self.started
 
 
+def tank_amplitude(times, samples, frequency_hz=CARRIER_HZ):
+    """Peak amplitude of a steady carrier, by a least-squares fit of a sine.
+
+    A fit rather than the extremes, because 25 points a period can miss the
+    peak by up to 0.8 %.
+    """
+    times = np.asarray(times, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if samples.size < 8 or samples.shape != times.shape or not np.all(np.isfinite(samples)):
+        raise SimulationError("no usable carrier record for the tank gain")
+    phase = 2 * np.pi * frequency_hz * times
+    basis = np.column_stack((np.sin(phase), np.cos(phase), np.ones_like(phase)))
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    amplitude = float(np.hypot(sine, cosine))
+    if not amplitude > 1e-9:
+        raise SimulationError("the carrier record is flat")
+    return amplitude
+
+
 def threshold_search(receiver, code, start_mv=TARGET_MV, resolution_mv=0.01,
                      low_limit_mv=0.1, high_limit_mv=10.0):
-    """Smallest steady carrier that wakes the receiver, by bracketing and bisection.
+    """Smallest steady carrier that wakes the receiver and keeps it awake.
 
-    Carriers lie on a grid of resolution_mv from start_mv. The far end of the
-    bracket moves FIRST_REACH grid points from the start, then twice as far at
-    every step. None means the receiver wakes at low_limit_mv or stays quiet at
-    high_limit_mv.
+    Carriers lie on a grid of resolution_mv from start_mv. The search runs on
+    the first half of a wake trial alone (data high at WAKE_S), which every
+    carrier that passes the whole trial also passes, and the whole trial is
+    then run at the carrier found. Should data fall there before
+    WAKE_RECORD_S, the search goes on upwards in whole trials. None means the
+    receiver wakes at low_limit_mv or stays quiet at high_limit_mv.
     """
     trials = []
 
     def carrier(index):
         return round(start_mv + index * resolution_mv, 9)
 
-    def wakes(index):
-        carrier_mv = carrier(index)
-        result = receiver.wakes(code, carrier_mv)
-        trials.append((carrier_mv, result))
-        return result
+    def trial(confirm):
+        def wakes(index):
+            carrier_mv = carrier(index)
+            result = receiver.wakes(code, carrier_mv, confirm=confirm)
+            trials.append((carrier_mv, result, confirm))
+            return result
+        return wakes
 
     lowest = math.ceil(round((low_limit_mv - start_mv) / resolution_mv, 6))
     highest = math.floor(round((high_limit_mv - start_mv) / resolution_mv, 6))
     if not lowest <= 0 <= highest:
         raise ValueError(f"start {start_mv} mV is outside {low_limit_mv}..{high_limit_mv} mV")
 
-    # Bracket
+    found = smallest_waking(trial(False), 0, lowest, highest)
+    if found is None:
+        return None, trials
+    if not trial(True)(found):
+        found = smallest_waking(trial(True), found + 1, found + 1, highest)
+        if found is None:
+            return None, trials
+    if found == lowest:
+        return None, trials
+    return carrier(found), trials
+
+
+def smallest_waking(wakes, start, lowest, highest):
+    """Smallest grid index in lowest..highest at which wakes() holds.
+
+    The far end of the bracket moves FIRST_REACH grid points from start, then
+    twice as far from start at every step, and bisection closes it. The answer is lowest
+    when wakes(lowest) holds, and None when wakes(highest) does not.
+    """
     reach = FIRST_REACH
-    if wakes(0):
-        high = 0
+
+    # Bracket
+    if wakes(start):
+        high = start
         while True:
             if high == lowest:
-                return None, trials
-            low = max(-reach, lowest)
+                return lowest
+            low = max(start - reach, lowest)
             if not wakes(low):
                 break
             high, reach = low, reach * 2
     else:
-        low = 0
+        low = start
         while True:
             if low == highest:
-                return None, trials
-            high = min(reach, highest)
+                return None
+            high = min(start + reach, highest)
             if wakes(high):
                 break
             low, reach = high, reach * 2
@@ -365,4 +447,4 @@ def threshold_search(receiver, code, start_mv=TARGET_MV, resolution_mv=0.01,
             high = middle
         else:
             low = middle
-    return carrier(high), trials
+    return high

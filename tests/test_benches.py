@@ -11,11 +11,14 @@ from rouself.receiver import threshold_search
 
 
 class FakeReceiver:
-    def __init__(self, threshold_mv):
-        self.threshold_mv = threshold_mv
+    """Wakes from threshold_mv; data stays high to the end only from kept_mv."""
 
-    def wakes(self, code, carrier_mv):
-        return carrier_mv >= self.threshold_mv
+    def __init__(self, threshold_mv, kept_mv=None):
+        self.threshold_mv = threshold_mv
+        self.kept_mv = threshold_mv if kept_mv is None else kept_mv
+
+    def wakes(self, code, carrier_mv, confirm=True):
+        return carrier_mv >= (self.kept_mv if confirm else self.threshold_mv)
 
 
 @pytest.mark.parametrize("threshold_mv", [0.37, 1.234, 1.45, 1.92, 6.3])
@@ -37,15 +40,36 @@ def test_threshold_search_finds_the_grid_point_above_the_threshold(threshold_mv,
                                                                     most_trials):
     found, trials = threshold_search(FakeReceiver(threshold_mv), code=15, start_mv=1.45)
     assert found == expected_mv
-    assert (round(expected_mv - 0.01, 9), False) in trials
-    assert (expected_mv, True) in trials
-    assert len(trials) <= most_trials
+    assert (round(expected_mv - 0.01, 9), False, False) in trials
+    assert (expected_mv, True, True) in trials
+    assert len(trials) <= most_trials + 1
+
+
+def test_threshold_search_runs_one_whole_trial_for_a_steady_part():
+    found, trials = threshold_search(FakeReceiver(1.322), code=15)
+    assert found == 1.33
+    assert [entry for entry in trials if entry[2]] == [(1.33, True, True)]
+
+
+@pytest.mark.parametrize("threshold_mv, kept_mv, expected_mv", [
+    (1.322, 1.50, 1.50), (1.322, 1.337, 1.34), (1.322, 4.2, 4.2), (0.05, 0.2, 0.2)])
+def test_threshold_search_goes_up_where_data_does_not_stay_high(threshold_mv, kept_mv,
+                                                               expected_mv):
+    found, trials = threshold_search(FakeReceiver(threshold_mv, kept_mv), code=15)
+    assert found == expected_mv
+    assert (round(expected_mv - 0.01, 9), False, True) in trials
+    assert (expected_mv, True, True) in trials
+
+
+def test_threshold_search_gives_up_when_data_never_stays_high():
+    assert threshold_search(FakeReceiver(1.322, 50.0), code=15)[0] is None
+    assert threshold_search(FakeReceiver(0.0, 0.05), code=15)[0] is None
 
 
 def test_threshold_search_starts_at_the_trim_target():
     from rouself.trim import TARGET_MV
     found, trials = threshold_search(FakeReceiver(1.587), code=15)
-    assert trials[0] == (TARGET_MV, True)
+    assert trials[0] == (TARGET_MV, True, False)
     assert found == 1.59
 
 
@@ -185,3 +209,21 @@ def test_burst_figures_print_the_fall_and_the_wakes(capsys):
     out = capsys.readouterr().out
     assert "data still high at the frame's start" in out
     assert "wakes_after_burst_overload = 0" in out
+
+
+def test_tank_amplitude_reads_a_sine_with_an_offset():
+    from rouself.receiver import tank_amplitude
+    times = np.arange(0, 100e-6, 320e-9)
+    assert tank_amplitude(times, 0.4 + 1.65e-3 * np.sin(2 * np.pi * 125e3 * times)) == \
+        pytest.approx(1.65e-3, rel=1e-6)
+    assert tank_amplitude(times, -3e-3 * np.cos(2 * np.pi * 125e3 * times + 0.3)) == \
+        pytest.approx(3e-3, rel=1e-6)
+    assert tank_amplitude(times, 2e-3 * np.sin(2 * np.pi * 250e3 * times)) < 1e-4
+
+
+@pytest.mark.parametrize("samples", [[], [0.4] * 10, [0.1, np.nan, 0.2, 0.3, 0.1, 0.2, 0.1, 0.3]])
+def test_tank_amplitude_refuses_a_record_without_a_carrier(samples):
+    from rouself.receiver import tank_amplitude
+    times = np.arange(len(samples)) * 320e-9
+    with pytest.raises(SimulationError):
+        tank_amplitude(times, samples)
