@@ -69,10 +69,8 @@ def _transistor_threshold(comparator_offset_mv=0.0):
         return None, None
     receiver.set_conditions(temp, vdd)
     threshold_mv, trials = threshold_search(receiver, code)
-    for carrier_mv, woke, confirmed in trials:
-        print(f"trial: {carrier_mv:.3f} mV, {'wakes' if woke else 'quiet'}"
-              f"{' to the end' if confirmed and woke else ''}"
-              f"{'' if confirmed else ' (first half)'}")
+    for carrier_mv, woke in trials:
+        print(f"trial: {carrier_mv:.3f} mV, {'wakes' if woke else 'quiet'}")
     _report_time(receiver)
     if threshold_mv is None:
         print("threshold: no wake-up level inside the search range")

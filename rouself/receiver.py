@@ -47,8 +47,8 @@ FRAME_STEP_S = 160e-9
 WEAK_STEP_S = 320e-9
 CARRIER_HZ = 125e3
 CALIBRATION_MV = 1.65
-CALIBRATION_RECORD_S = 0.6e-3
-CALIBRATION_WINDOW_S = (0.5e-3, 0.6e-3)
+CALIBRATION_RECORD_S = 0.45e-3
+CALIBRATION_WINDOW_S = (0.37e-3, 0.45e-3)
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 
@@ -60,6 +60,7 @@ WAKE_RECORD_S = 2e-3
 # moves the steps near the pause. The leading clause always holds and hides it,
 # so a paused and resumed run keeps the steps of one uninterrupted transient.
 PAUSE = "stop when time ge 0 when time ge {time_s:g}"
+FALL = "stop when time ge {time_s:g} when v(data) lt {level_v:g}"
 
 # Threshold search grid. The first bracket step is a power of two of grid points,
 # so the bisection after it ends exactly at the resolution.
@@ -297,12 +298,13 @@ class Receiver:
                                          step_s=WEAK_STEP_S)
         return manchester.majority_high(times, data, self.vdd, dwell_s - read_s, dwell_s)
 
-    def wakes(self, code, carrier_mv, confirm=True):
+    def wakes(self, code, carrier_mv):
         """Data high within WAKE_S of a steady carrier and until WAKE_RECORD_S.
 
-        The transient pauses at WAKE_S and goes on to WAKE_RECORD_S only while
-        data is still high, so a quiet trial costs half a run. Without confirm
-        the trial ends at the pause and answers the first half alone.
+        The transient pauses at WAKE_S and goes on only while data is still
+        high, and it stops at the first point after WAKE_S where data is low,
+        so a quiet trial, or one whose data chatters on the carrier's ripple,
+        costs about half a run.
         """
         self._prepare(code, carrier_mv, "steady", WEAK_STEP_S)
 
@@ -317,14 +319,17 @@ class Receiver:
             raise SimulationError(f"transient paused at {times[-1]} s, before {WAKE_S} s")
         high = bool(np.all(data[times >= WAKE_S] > self.vdd / 2))
 
-        # Rest of the record
-        if confirm and high and times[-1] < WAKE_RECORD_S * 0.999:
+        # Rest of the record, up to the first low point
+        if high and times[-1] < WAKE_RECORD_S * 0.999:
+            self.session.command(FALL.format(time_s=WAKE_S, level_v=self.vdd / 2))
             self.session.command("resume")
+            self.session.command("delete all")
             times = self.session.vector("time")
             data = self.session.vector("v(data)")
-            if times[-1] < WAKE_RECORD_S * 0.999:
-                raise SimulationError(f"transient stopped at {times[-1]} s of {WAKE_RECORD_S} s")
             high = bool(np.all(data[times >= WAKE_S] > self.vdd / 2))
+            if high and times[-1] < WAKE_RECORD_S * 0.999:
+                raise SimulationError(f"transient stopped at {times[-1]} s of {WAKE_RECORD_S} s "
+                                      "with data still high")
 
         self.session.command("destroy all")
         self.simulated_s += times[-1]
@@ -372,70 +377,46 @@ def tank_amplitude(times, samples, frequency_hz=CARRIER_HZ):
 
 def threshold_search(receiver, code, start_mv=TARGET_MV, resolution_mv=0.01,
                      low_limit_mv=0.1, high_limit_mv=10.0):
-    """Smallest steady carrier that wakes the receiver and keeps it awake.
+    """Smallest steady carrier that wakes the receiver, by bracketing and bisection.
 
-    Carriers lie on a grid of resolution_mv from start_mv. The search runs on
-    the first half of a wake trial alone (data high at WAKE_S), which every
-    carrier that passes the whole trial also passes, and the whole trial is
-    then run at the carrier found. Should data fall there before
-    WAKE_RECORD_S, the search goes on upwards in whole trials. None means the
-    receiver wakes at low_limit_mv or stays quiet at high_limit_mv.
+    Carriers lie on a grid of resolution_mv from start_mv. The far end of the
+    bracket moves FIRST_REACH grid points from the start, then twice as far at
+    every step. None means the receiver wakes at low_limit_mv or stays quiet at
+    high_limit_mv.
     """
     trials = []
 
     def carrier(index):
         return round(start_mv + index * resolution_mv, 9)
 
-    def trial(confirm):
-        def wakes(index):
-            carrier_mv = carrier(index)
-            result = receiver.wakes(code, carrier_mv, confirm=confirm)
-            trials.append((carrier_mv, result, confirm))
-            return result
-        return wakes
+    def wakes(index):
+        carrier_mv = carrier(index)
+        result = receiver.wakes(code, carrier_mv)
+        trials.append((carrier_mv, result))
+        return result
 
     lowest = math.ceil(round((low_limit_mv - start_mv) / resolution_mv, 6))
     highest = math.floor(round((high_limit_mv - start_mv) / resolution_mv, 6))
     if not lowest <= 0 <= highest:
         raise ValueError(f"start {start_mv} mV is outside {low_limit_mv}..{high_limit_mv} mV")
 
-    found = smallest_waking(trial(False), 0, lowest, highest)
-    if found is None:
-        return None, trials
-    if not trial(True)(found):
-        found = smallest_waking(trial(True), found + 1, found + 1, highest)
-        if found is None:
-            return None, trials
-    if found == lowest:
-        return None, trials
-    return carrier(found), trials
-
-
-def smallest_waking(wakes, start, lowest, highest):
-    """Smallest grid index in lowest..highest at which wakes() holds.
-
-    The far end of the bracket moves FIRST_REACH grid points from start, then
-    twice as far from start at every step, and bisection closes it. The answer is lowest
-    when wakes(lowest) holds, and None when wakes(highest) does not.
-    """
-    reach = FIRST_REACH
-
     # Bracket
-    if wakes(start):
-        high = start
+    reach = FIRST_REACH
+    if wakes(0):
+        high = 0
         while True:
             if high == lowest:
-                return lowest
-            low = max(start - reach, lowest)
+                return None, trials
+            low = max(-reach, lowest)
             if not wakes(low):
                 break
             high, reach = low, reach * 2
     else:
-        low = start
+        low = 0
         while True:
             if low == highest:
-                return None
-            high = min(start + reach, highest)
+                return None, trials
+            high = min(reach, highest)
             if wakes(high):
                 break
             low, reach = high, reach * 2
@@ -447,4 +428,4 @@ def smallest_waking(wakes, start, lowest, highest):
             high = middle
         else:
             low = middle
-    return high
+    return carrier(high), trials

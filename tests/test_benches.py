@@ -11,14 +11,11 @@ from rouself.receiver import threshold_search
 
 
 class FakeReceiver:
-    """Wakes from threshold_mv; data stays high to the end only from kept_mv."""
-
-    def __init__(self, threshold_mv, kept_mv=None):
+    def __init__(self, threshold_mv):
         self.threshold_mv = threshold_mv
-        self.kept_mv = threshold_mv if kept_mv is None else kept_mv
 
-    def wakes(self, code, carrier_mv, confirm=True):
-        return carrier_mv >= (self.kept_mv if confirm else self.threshold_mv)
+    def wakes(self, code, carrier_mv):
+        return carrier_mv >= self.threshold_mv
 
 
 @pytest.mark.parametrize("threshold_mv", [0.37, 1.234, 1.45, 1.92, 6.3])
@@ -40,36 +37,15 @@ def test_threshold_search_finds_the_grid_point_above_the_threshold(threshold_mv,
                                                                     most_trials):
     found, trials = threshold_search(FakeReceiver(threshold_mv), code=15, start_mv=1.45)
     assert found == expected_mv
-    assert (round(expected_mv - 0.01, 9), False, False) in trials
-    assert (expected_mv, True, True) in trials
-    assert len(trials) <= most_trials + 1
-
-
-def test_threshold_search_runs_one_whole_trial_for_a_steady_part():
-    found, trials = threshold_search(FakeReceiver(1.322), code=15)
-    assert found == 1.33
-    assert [entry for entry in trials if entry[2]] == [(1.33, True, True)]
-
-
-@pytest.mark.parametrize("threshold_mv, kept_mv, expected_mv", [
-    (1.322, 1.50, 1.50), (1.322, 1.337, 1.34), (1.322, 4.2, 4.2), (0.05, 0.2, 0.2)])
-def test_threshold_search_goes_up_where_data_does_not_stay_high(threshold_mv, kept_mv,
-                                                               expected_mv):
-    found, trials = threshold_search(FakeReceiver(threshold_mv, kept_mv), code=15)
-    assert found == expected_mv
-    assert (round(expected_mv - 0.01, 9), False, True) in trials
-    assert (expected_mv, True, True) in trials
-
-
-def test_threshold_search_gives_up_when_data_never_stays_high():
-    assert threshold_search(FakeReceiver(1.322, 50.0), code=15)[0] is None
-    assert threshold_search(FakeReceiver(0.0, 0.05), code=15)[0] is None
+    assert (round(expected_mv - 0.01, 9), False) in trials
+    assert (expected_mv, True) in trials
+    assert len(trials) <= most_trials
 
 
 def test_threshold_search_starts_at_the_trim_target():
     from rouself.trim import TARGET_MV
     found, trials = threshold_search(FakeReceiver(1.587), code=15)
-    assert trials[0] == (TARGET_MV, True, False)
+    assert trials[0] == (TARGET_MV, True)
     assert found == 1.59
 
 
@@ -108,6 +84,33 @@ def test_paused_transient_keeps_the_steps_of_one_run(tmp_path):
     assert 1e-3 <= paused[-1] < 1.01e-3
     assert np.array_equal(resumed_times, times)
     assert np.array_equal(resumed_level, level)
+
+
+def test_fall_stop_ends_the_second_half_at_the_first_low_point(tmp_path):
+    from rouself.ngspice import Session
+    from rouself.receiver import FALL, PAUSE
+
+    deck = tmp_path / "fall.sp"
+    deck.write_text("* fall check\n"
+                    "vdata data 0 pwl(0 0 0.2m 0 0.21m 1.8 0.4m 1.8 0.41m 0 0.6m 0 "
+                    "0.61m 1.8 1.4m 1.8 1.41m 0)\n"
+                    "r1 data 0 1k\n"
+                    ".end\n")
+    session = Session(str(tmp_path / "fall.log"))
+    session.load(str(deck))
+    session.command(PAUSE.format(time_s=1e-3))
+    session.command("tran 1u 2m 0 1u")
+    session.command("delete all")
+    assert 1e-3 <= session.vector("time")[-1] < 1.01e-3
+    session.command(FALL.format(time_s=1e-3, level_v=0.9))
+    session.command("resume")
+    session.command("delete all")
+    times, data = session.vector("time"), session.vector("v(data)")
+    session.close()
+
+    assert 1.4e-3 < times[-1] < 1.42e-3
+    assert data[-1] < 0.9
+    assert np.all(data[(times >= 1e-3) & (times < 1.4e-3)] > 0.9)
 
 
 def test_settle_time_takes_the_latest_trace_in_either_order():

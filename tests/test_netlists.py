@@ -2,6 +2,7 @@
 # test_netlists.py  generated netlist parts match their generators
 # ============================================================================
 
+import os
 import re
 import subprocess
 import sys
@@ -163,3 +164,48 @@ def test_crossings_record_reads_every_printed_figure(tmp_path):
     (tmp_path / "post.log").write_text("settle_ms = 1.25e+01\n")
     assert crossings_record.figures(tmp_path) == {"gain_db": 21.5, "settle_ms": 12.5}
     assert crossings_record.figures(tmp_path / "missing") == {}
+
+
+# ----------------------------------------------------------------------------
+# Bench times
+# ----------------------------------------------------------------------------
+
+import bench_times  # noqa: E402
+
+
+def _timed_run(folder, start, stop):
+    folder.mkdir(parents=True)
+    for name, instant in (("cells.spice", start), ("run.log", stop), ("header.spice", start)):
+        (folder / name).write_text("x")
+        os.utime(folder / name, (instant, instant))
+
+
+def test_bench_times_span_each_run_folder_in_either_order(tmp_path):
+    _timed_run(tmp_path / "chain" / "tt_1v80_27c", 1000.0, 1600.0)
+    _timed_run(tmp_path / "chain" / "ff_1v98_70c", 2000.0, 2450.0)
+    _timed_run(tmp_path / "power" / "tt_1v80_27c", 3000.0, 3012.5)
+    found = bench_times.bench_times(str(tmp_path))
+    assert sorted(found["chain"]) == [450.0, 600.0]
+    assert found["power"] == [12.5]
+    text = bench_times.table(found, "a run")
+    assert text.index("| chain | 2 | 1,050 | 600 |") < text.index("| power | 1 | 12 | 12 |")
+    assert "1,062 s in all" in text
+
+
+def test_bench_times_fail_on_a_missing_or_empty_run(tmp_path):
+    with pytest.raises(ValueError):
+        bench_times.bench_times(str(tmp_path / "missing"))
+    with pytest.raises(ValueError):
+        bench_times.bench_times(str(tmp_path))
+    (tmp_path / "chain" / "tt_1v80_27c").mkdir(parents=True)
+    (tmp_path / "chain" / "tt_1v80_27c" / "cells.spice").write_text("x")
+    with pytest.raises(ValueError):
+        bench_times.bench_times(str(tmp_path))
+
+
+def test_bench_times_replace_only_their_own_table():
+    text = "head\n<!-- times:begin -->\nold\n<!-- times:end -->\ntail\n"
+    assert bench_times.replace_between(text, "new") == \
+        "head\n<!-- times:begin -->\nnew\n<!-- times:end -->\ntail\n"
+    with pytest.raises(ValueError):
+        bench_times.replace_between("no markers", "new")
