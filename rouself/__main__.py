@@ -12,9 +12,9 @@ import numpy as np
 
 from . import blocks, manchester, mismatch, model, model_runs, trim
 from .ngspice import SimulationError
-from .receiver import (BURST_LEVEL, BURST_S, BURST_START_S, FRAME_STEP_S,
-                       OVERLOAD_FRAME_START_S, PATTERN_START_S, SHORT_BITS, TRIM_TEMP, TRIM_VDD,
-                       WEAK_FRAME_START_S, WEAK_STEP_S, Receiver, threshold_search)
+from .receiver import (BURST_LEVEL, BURST_S, BURST_START_S, OVERLOAD_FRAME_START_S,
+                       PATTERN_START_S, SHORT_BITS, TRIM_TEMP, TRIM_VDD, WEAK_FRAME_START_S,
+                       Receiver, threshold_search)
 
 PATTERN = "tests/cases/pattern.txt"
 
@@ -247,11 +247,9 @@ def chain(plot_path=None):
     traces = ("v(lf_in)", "v(xmacro.det_main)", "v(xmacro.det_rep)") if plot_path else ()
     records = {}
     for carrier_mv in CHAIN_CARRIERS_MV:
-        quiet = carrier_mv < 1.0
-        times, data, extra = receiver.pattern(code, carrier_mv, traces,
-                                              WEAK_STEP_S if quiet else FRAME_STEP_S)
+        times, data, extra = receiver.pattern(code, carrier_mv, traces)
         records[carrier_mv] = (times, data, extra)
-        if quiet:
+        if carrier_mv < 1.0:
             count = manchester.toggles(times, data, vdd, times[0], times[-1])
             print(f"toggles_{_quiet_label(carrier_mv)} = {count}")
             continue

@@ -33,18 +33,17 @@ WEAK_GAP_S = 0.5e-3
 WEAK_FRAME_START_S = BURST_START_S + BURST_S + WEAK_GAP_S
 WEAK_RECORD_S = WEAK_FRAME_START_S + SHORT_BITS * 2 * 250e-6 + 0.5e-3
 
-# Keyed frames take 50 points a carrier period. At tt_1v80_27c the threshold
-# was 1.322 mV with 160 ns steps and 1.314 mV with 80 ns, and the run took
-# 229 s against 408 s.
-FRAME_STEP_S = 160e-9
+# Trim reads, wake trials, the 16-bit frames at 0.4 to 20 mV and the weak
+# burst take 25 points a carrier period. Against 160 ns steps the threshold at tt_1v80_27c read
+# 1.52 mV against 1.50 mV, and the frames' width errors moved by 2.2 us or
+# less (design note 4.9). Trapezoidal steps warp the tank, whose amplitude
+# then reads 2 % low at 320 ns, so each step's tank gain is measured by a
+# transient at that step rather than taken from the AC run.
+STEP_S = 320e-9
 
-# Carriers near or under the threshold (trim reads, wake trials and the quiet
-# frame) take 25 points a period, since the amplifier's rectification that
-# needs fine steps grows with the square of the carrier. Trapezoidal steps
-# warp the tank, whose amplitude then reads 2 % low at 320 ns, so each step's
-# tank gain is measured by a transient at that step rather than taken from
-# the AC run.
-WEAK_STEP_S = 320e-9
+# Frames at 50 mV and above and the strong burst keep 50 points a period,
+# because the clipped amplifier's drift and the recovery need the finer step.
+STRONG_STEP_S = 160e-9
 CARRIER_HZ = 125e3
 CALIBRATION_MV = 1.65
 CALIBRATION_RECORD_S = 0.45e-3
@@ -281,7 +280,7 @@ class Receiver:
         self._parameters(code, emf, envelope)
         self.session.command("save v(data) " + " ".join(extra))
 
-    def _transient(self, code, carrier_mv, stop_s, envelope, extra=(), step_s=FRAME_STEP_S):
+    def _transient(self, code, carrier_mv, stop_s, envelope, step_s, extra=()):
         self._prepare(code, carrier_mv, envelope, step_s, extra)
         self.session.command(f"tran {step_s:g} {stop_s:g} 0 {step_s:g}")
         times = self.session.vector("time")
@@ -294,8 +293,7 @@ class Receiver:
         return times, data, traces
 
     def read(self, code, carrier_mv, dwell_s, read_s):
-        times, data, _ = self._transient(code, carrier_mv, dwell_s, "steady",
-                                         step_s=WEAK_STEP_S)
+        times, data, _ = self._transient(code, carrier_mv, dwell_s, "steady", STEP_S)
         return manchester.majority_high(times, data, self.vdd, dwell_s - read_s, dwell_s)
 
     def wakes(self, code, carrier_mv):
@@ -306,11 +304,11 @@ class Receiver:
         so a quiet trial, or one whose data chatters on the carrier's ripple,
         costs about half a run.
         """
-        self._prepare(code, carrier_mv, "steady", WEAK_STEP_S)
+        self._prepare(code, carrier_mv, "steady", STEP_S)
 
         # Pause at WAKE_S
         self.session.command(PAUSE.format(time_s=WAKE_S))
-        self.session.command(f"tran {WEAK_STEP_S:g} {WAKE_RECORD_S:g} 0 {WEAK_STEP_S:g}")
+        self.session.command(f"tran {STEP_S:g} {WAKE_RECORD_S:g} 0 {STEP_S:g}")
         # The stop goes before any resume, or it fires again at the next point
         self.session.command("delete all")
         times = self.session.vector("time")
@@ -335,19 +333,20 @@ class Receiver:
         self.simulated_s += times[-1]
         return high
 
-    def pattern(self, code, carrier_mv, extra=(), step_s=FRAME_STEP_S):
-        return self._transient(code, carrier_mv, PATTERN_RECORD_S, "pattern", extra, step_s)
+    def pattern(self, code, carrier_mv, extra=()):
+        return self._transient(code, carrier_mv, PATTERN_RECORD_S, "pattern", STEP_S, extra)
 
     def short_pattern(self, code, carrier_mv, extra=()):
-        return self._transient(code, carrier_mv, SHORT_RECORD_S, "short", extra)
+        return self._transient(code, carrier_mv, SHORT_RECORD_S, "short", STRONG_STEP_S, extra)
 
     def overload(self, code, carrier_mv, extra=()):
         """The short frame at carrier_mv after a burst at BURST_LEVEL times it."""
-        return self._transient(code, carrier_mv, OVERLOAD_RECORD_S, "overload", extra)
+        return self._transient(code, carrier_mv, OVERLOAD_RECORD_S, "overload", STRONG_STEP_S,
+                               extra)
 
     def weak_burst(self, code, carrier_mv, extra=()):
         """The short frame at carrier_mv after a burst at the same level."""
-        return self._transient(code, carrier_mv, WEAK_RECORD_S, "weak_burst", extra)
+        return self._transient(code, carrier_mv, WEAK_RECORD_S, "weak_burst", STEP_S, extra)
 
     def close(self):
         self.session.close()

@@ -209,3 +209,35 @@ def test_bench_times_replace_only_their_own_table():
         "head\n<!-- times:begin -->\nnew\n<!-- times:end -->\ntail\n"
     with pytest.raises(ValueError):
         bench_times.replace_between("no markers", "new")
+
+
+# ----------------------------------------------------------------------------
+# Datasheet's power shares
+# ----------------------------------------------------------------------------
+
+import datasheet_plots  # noqa: E402
+
+
+def _power_log(folder, skip=None):
+    folder.mkdir(parents=True)
+    lines = ["power_uw = 2.5", "data_max = 3e-08"]
+    for index, (block, _) in enumerate(datasheet_plots.SHARE_BLOCKS):
+        if block != skip:
+            lines.append(f"current_{block}_na = {100.0 + index:.10e}")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_datasheet_shares_read_every_block(tmp_path):
+    _power_log(tmp_path / "spec" / "power" / "tt_1v80_27c")
+    shares = datasheet_plots.printed_shares(str(tmp_path), "tt_1v80_27c")
+    assert shares["current_amp_na"] == 100.0
+    assert shares["current_load_na"] == 100.0 + len(datasheet_plots.SHARE_BLOCKS) - 1
+    assert shares["power_uw"] == 2.5
+
+
+def test_datasheet_shares_fail_on_a_missing_block_or_run(tmp_path):
+    _power_log(tmp_path / "spec" / "power" / "tt_1v80_27c", skip="bias")
+    with pytest.raises(SystemExit):
+        datasheet_plots.printed_shares(str(tmp_path), "tt_1v80_27c")
+    with pytest.raises(SystemExit):
+        datasheet_plots.printed_shares(str(tmp_path), "ss_1v62_0c_temp_70_vdd_1.8")
