@@ -40,14 +40,16 @@ wrdata startup_op.dat v(xmacro.amp_out) v(xmacro.det_main) v(xmacro.det_rep) v(v
 destroy all
 
 save v(data) v(vdd) v(xmacro.amp_out) v(xmacro.det_main) v(xmacro.det_rep) v(xmacro.hold)
-tran 1u 70m 0 5u uic
+* The step may reach 10 us because no carrier runs here. The ramp's corners
+* are breakpoints, which keep the steps fine around them.
+tran 1u 70m 0 10u uic
 wrdata startup_10us.dat v(data) v(vdd) v(xmacro.amp_out) v(xmacro.det_main) v(xmacro.det_rep) v(xmacro.hold)
 destroy all
 
 alterparam ramp = 10m
 reset
 save v(data) v(vdd) v(xmacro.amp_out) v(xmacro.det_main) v(xmacro.det_rep) v(xmacro.hold)
-tran 1u 70m 0 5u uic
+tran 1u 70m 0 10u uic
 wrdata startup_10ms.dat v(data) v(vdd) v(xmacro.amp_out) v(xmacro.det_main) v(xmacro.det_rep) v(xmacro.hold)
 .endc
 .end
