@@ -68,7 +68,7 @@ foreach cm 0.3 0.5 0.8
   let high = trip + 200u
   let trip_mv = trip*1e3
   set trip_$index = "$&trip_mv"
-  dc vdiff $&low $&high 0.2u
+  dc vdiff $&low $&high 1u
   let slope = abs(deriv(v(xcmp.stage2)))
   let gain_db = 20*log10(vecmax(slope))
   set gain_$index = "$&gain_db"
