@@ -49,8 +49,10 @@ XCHM  vss det_main vss vss sky130_fd_pr__pfet_01v8 w=70 l=20 ad=20.3 as=20.3 pd=
 * false-wake estimate. XMFR has half XMFM's W/L within XMFM's own model bin
 * (w from 7 um, l from 8 to 20 um), so that det_rep less det_main drifts from
 * 0 to 70 C as it would with a copy of XMFM. A 5.66 by 14.14 um follower
-* added 0.9 mV to that drift. XMFR sits 1.3 mV higher at every corner, and
-* the trim takes that out.
+* added 0.9 mV to that drift. XMFR alone sits 1.3 mV higher at every corner,
+* and the sinks are drawn 20 um long, whose lower threshold takes that out.
+* Left in, it moved the trimmed code up by five, and the DAC's own drift
+* then took the threshold at ff_1v98_70c from 1.3 to 0.67 mV.
 
 XRLP  in lowpass vss sky130_fd_pr__res_xhigh_po_0p35 l=3400                                          $ 19.5 MOhm, odd, light load on amp_out
 XCLP  vss lowpass vss vss sky130_fd_pr__pfet_01v8 w=19 l=20 ad=5.51 as=5.51 pd=38.58 ps=38.58       $ 2.7 pF, 3 kHz corner with XCCR
@@ -59,8 +61,8 @@ XCCR  lowpass gate_rep sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6                 
 XRBR  gate_rep vmid vss sky130_fd_pr__res_xhigh_po_0p35 l=2000                                       $ matches XRBM
 XMCR  gate_rep hold vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ matches XMCM
 XMFR  vdd gate_rep det_rep det_rep sky130_fd_pr__nfet_01v8 w=7 l=17.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ half XMFM's W/L, 122 um2
-XMSR1 det_rep ibp_det vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=11 ad=2.47 as=2.47 pd=17.58 ps=17.58  $ 2 x 17 nA, code 0 sits 8 mV high
-XMSR2 det_rep ibp_det vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=11 ad=2.47 as=2.47 pd=17.58 ps=17.58
+XMSR1 det_rep ibp_det vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=20 ad=4.5 as=4.5 pd=31.58 ps=31.58  $ 2 x 18 nA, code 0 sits 7 mV high
+XMSR2 det_rep ibp_det vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=20 ad=4.5 as=4.5 pd=31.58 ps=31.58
 XCHR  vss det_rep vss vss sky130_fd_pr__pfet_01v8 w=70 l=20 ad=20.3 as=20.3 pd=140.58 ps=140.58   $ matches XCHM
 
 * ----------------------------------------------------------------------------
