@@ -457,6 +457,44 @@ named.
   leaf cells without the recovery cell, and every run stopped with "unknown
   subckt" for xrecovery. Every command bench now lists it.
 
+4.9 Tank amplitude 2 % low at 320 ns steps
+  The threshold bench's trials and the trim's reads were moved from 160 ns
+  to 320 ns steps to halve their points, since the amplifier's
+  rectification that needs fine steps grows with the square of the carrier
+  and these runs sit near 1.5 mV. The carrier at lf_in then read 2.0 % under
+  the AC run's tank gain (18.39 against 18.77 at tt_1v80_27c, 0.13 % at
+  160 ns and 8.8 % at 480 ns), because trapezoidal steps warp the tank's
+  resonance by about 0.5 % and the tank's Q of 20 turns that into
+  amplitude. Each step's tank gain is now measured once a condition by a
+  0.45 ms transient at that step, by a least-squares sine fit, because 25
+  points a period can miss the peak by 0.8 %. With it the threshold at
+  tt_1v80_27c read 1.52 mV against 1.50 mV at 160 ns, with the same code
+  (17). The 16-bit frames moved as follows (320 ns against 160 ns, the
+  whole sign-off run of 6a52445): width errors at 4 mV 31.3 against 33.5 us
+  (tt) and 44.6 against 45.5 us (ff), at 20 mV 18.9 against 19.0 us and
+  23.7 against 23.7 us, the same bit errors at 4, 20 and 0.4 mV, and at
+  10 mV at ff 7 bits against 5, a row already listed. The strong frames
+  were not moved: at ff the 320 ns run gave 0 rising edges after the
+  100 mV burst where the 160 ns runs give 1, so the step decides that
+  marginal case, and frames at 50 mV and above keep 160 ns (``signoff
+  sim`` of chain and chain_strong on commit 6510e37 with the steps
+  changed by hand).
+
+4.10 Wake trials cut at their first half chattered near the threshold
+  A search on the first half of each wake trial (data high at 1 ms), with
+  one whole trial at the carrier it found, was tried to spare the second
+  millisecond of every waking trial. Near the threshold data chatters on
+  the carrier's ripple, with edges every 4 to 8 us, for hundreds of
+  microseconds, so a trial at 1.49 mV was high at its pause and then fell.
+  The first-half threshold came out 0.03 mV under the whole one, six more
+  whole trials followed, and the run simulated 27.2 ms against 19.2 ms
+  (tt_1v80_27c). Whole trials were kept, and the second millisecond now
+  stops at its first low point, which gives the same answer at a lower
+  cost when data chatters. The trim's 1 ms dwell was left as the product
+  procedure has it, because on a tester a code step kicks det_rep for some
+  hundreds of microseconds (design note 1.17), which the bench, whose reads
+  start from an operating point, does not see.
+
 5 Layout
 ========
 
