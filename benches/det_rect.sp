@@ -31,7 +31,7 @@ Xdet   vdd 0 in vmid hold ibp_det det_main det_rep slice_main slice_half detecto
 .ends detector_stage
 
 .subckt detector_standin vdd in det_main det_rep
-Iref   vdd     ibp_det 4.4n
+Iref   vdd     ibp_det 20n
 Rref   vdd     ibp_det 1G
 Vmid   vmid    0       {vdd/2}
 Vhold  hold    0       0

@@ -70,11 +70,13 @@ XMT8  nt7     iref vss   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 p
 * Each cascode sits in its own well tied to its source. Body effect would
 * otherwise take most of the 0.2 V left across the top device.
 *
-* Every top device is a stack of the same w=3, l=16 unit, two for the 10 nA
-* diode and four for each 5.7 nA line. Two units at 10 nA set vpg within 1 mV
-* of one w=4, l=16 device at 20 nA, the level the timer's charge source is
-* drawn for. The model's narrow PMOS carry nearly as much current at 1 um as
-* at 2 um, so a line cannot be cut by its width alone.
+* The diode is two w=3, l=16 units in series at 10 nA, which set vpg within
+* 1 mV of one w=4, l=16 device at 20 nA, the level the timer's charge source
+* is drawn for. ibp_det and ibp_dac stay single w=4 devices at 20 nA, so that
+* the detector's sinks and the DAC's LSB keep the ratio of the first cut
+* across temperature. vmid is a stack of four units at 5.7 nA. The model's
+* narrow PMOS carry nearly as much current at 1 um as at 2 um, so a line
+* cannot be cut by its width alone.
 
 * diode
 XMP0  np0a    vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=3  l=16 ad=0.87 as=0.87 pd=6.58  ps=6.58  $ two units, 10 nA
@@ -82,18 +84,12 @@ XMP0B np0     vpg  np0a  vdd sky130_fd_pr__pfet_01v8 w=3  l=16 ad=0.87 as=0.87 p
 XMP1  vpg     vpg  np0   np0 sky130_fd_pr__pfet_01v8 w=10 l=1  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ cascode, weak inversion
 
 * ibp_det
-XMD0  nd0a    vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=3  l=16 ad=0.87 as=0.87 pd=6.58  ps=6.58  $ four units, 5.7 nA
-XMD0B nd0b    vpg  nd0a  vdd sky130_fd_pr__pfet_01v8 w=3  l=16 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XMD0C nd0c    vpg  nd0b  vdd sky130_fd_pr__pfet_01v8 w=3  l=16 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XMD0D nd0     vpg  nd0c  vdd sky130_fd_pr__pfet_01v8 w=3  l=16 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XMD1  ibp_det vpg  nd0   nd0 sky130_fd_pr__pfet_01v8 w=5  l=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD0  nd0     vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=4  l=16 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ one w=4 unit, 20 nA
+XMD1  ibp_det vpg  nd0   nd0 sky130_fd_pr__pfet_01v8 w=20 l=1  ad=5.8  as=5.8  pd=40.58 ps=40.58
 
 * ibp_dac
-XMK0  nk0a    vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=3  l=16 ad=0.87 as=0.87 pd=6.58  ps=6.58  $ four units, 5.7 nA
-XMK0B nk0b    vpg  nk0a  vdd sky130_fd_pr__pfet_01v8 w=3  l=16 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XMK0C nk0c    vpg  nk0b  vdd sky130_fd_pr__pfet_01v8 w=3  l=16 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XMK0D nk0     vpg  nk0c  vdd sky130_fd_pr__pfet_01v8 w=3  l=16 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XMK1  ibp_dac vpg  nk0   nk0 sky130_fd_pr__pfet_01v8 w=5  l=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMK0  nk0     vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=4  l=16 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ one w=4 unit, 20 nA
+XMK1  ibp_dac vpg  nk0   nk0 sky130_fd_pr__pfet_01v8 w=20 l=1  ad=5.8  as=5.8  pd=40.58 ps=40.58
 
 * ----------------------------------------------------------------------------
 * Mid-supply reference
@@ -232,13 +228,7 @@ cw_nt7     nt7     vss 2f
 cw_np0     np0     vss 2f
 cw_np0a    np0a    vss 2f
 cw_nd0     nd0     vss 2f
-cw_nd0a    nd0a    vss 2f
-cw_nd0b    nd0b    vss 2f
-cw_nd0c    nd0c    vss 2f
 cw_nk0     nk0     vss 2f
-cw_nk0a    nk0a    vss 2f
-cw_nk0b    nk0b    vss 2f
-cw_nk0c    nk0c    vss 2f
 cw_nv0     nv0     vss 2f
 cw_nv0a    nv0a    vss 2f
 cw_nv0b    nv0b    vss 2f

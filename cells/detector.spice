@@ -7,16 +7,13 @@
 * ----------------------------------------------------------------------------
 * Sink reference
 * ----------------------------------------------------------------------------
-* The diode takes about 5.7 nA as four wide units in series, which puts its
-* gate where one sink unit's would be at 20 nA, so every sink below is a whole
-* number of the same 20 nA unit. A single 3 um diode tracked the 10 um sinks
-* to only about 10 % across the corners. The units are 9.2 um wide because
-* 10 um units left every sink about 7 % short.
+* The diode is one copy of the sink unit, so every sink below is a whole
+* number of the same 20 nA unit at the diode's own current per micron. A
+* 5.7 nA diode of four units in series made the replica's current fall
+* against the DAC's LSB from 27 to 70 C, and took 0.2 mV of margin at
+* ff_1v98_70c.
 
-XMD1  ibp_det ibp_det nd1a vss sky130_fd_pr__nfet_01v8 w=9.2 l=11 ad=2.67 as=2.67 pd=18.98 ps=18.98 $ 5.7 nA diode, four in series
-XMD1B nd1a    ibp_det nd1b vss sky130_fd_pr__nfet_01v8 w=9.2 l=11 ad=2.67 as=2.67 pd=18.98 ps=18.98
-XMD1C nd1b    ibp_det nd1c vss sky130_fd_pr__nfet_01v8 w=9.2 l=11 ad=2.67 as=2.67 pd=18.98 ps=18.98
-XMD1D nd1c    ibp_det vss  vss sky130_fd_pr__nfet_01v8 w=9.2 l=11 ad=2.67 as=2.67 pd=18.98 ps=18.98
+XMD1  ibp_det ibp_det vss vss sky130_fd_pr__nfet_01v8 w=10 l=11 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 nA diode, one sink unit
 
 * ----------------------------------------------------------------------------
 * Main branch
@@ -131,9 +128,6 @@ cw_filter_main filter_main vss 3f
 cw_filter_half filter_half vss 3f
 cw_slice_main  slice_main  vss 5f
 cw_far         far         vss 5f
-cw_nd1a        nd1a        vss 1f
-cw_nd1b        nd1b        vss 1f
-cw_nd1c        nd1c        vss 1f
 
 * The kit's p-well to deep n-well diode carries no current in this model set
 * and stops the operating point, so each follower well is held as its

@@ -7,12 +7,12 @@
 * ----------------------------------------------------------------------------
 * Reference step-down
 * ----------------------------------------------------------------------------
-* The 5.7 nA line is first cut to about 1 nA and turned twice, so that the
-* unit diode and every branch stay 8 um wide or more, where the current per
-* micron is nearly flat.
+* The 20 nA is first cut to about 1 nA and turned twice, so that the unit
+* diode and every branch stay 8 um wide or more, where the current per micron
+* is nearly flat. A direct mirror from 20 nA would need a diode near 2 mm wide.
 
-XMR1  ibp_dac   ibp_dac   vss vss sky130_fd_pr__nfet_01v8 w=22 l=10 ad=6.38 as=6.38 pd=44.58  ps=44.58  $ 5.7 nA diode, half
-XMR2  ibp_dac   ibp_dac   vss vss sky130_fd_pr__nfet_01v8 w=22 l=10 ad=6.38 as=6.38 pd=44.58  ps=44.58  $ 5.7 nA diode, half
+XMR1  ibp_dac   ibp_dac   vss vss sky130_fd_pr__nfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 20 nA diode, half
+XMR2  ibp_dac   ibp_dac   vss vss sky130_fd_pr__nfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 20 nA diode, half
 XMR3  turn      ibp_dac   vss vss sky130_fd_pr__nfet_01v8 w=8  l=10 ad=2.32 as=2.32 pd=16.58  ps=16.58  $ 1 nA
 XMP1  turn      turn      vdd vdd sky130_fd_pr__pfet_01v8 w=8  l=10 ad=2.32 as=2.32 pd=16.58  ps=16.58
 XMP2  unit_gate turn      vdd vdd sky130_fd_pr__pfet_01v8 w=8  l=10 ad=2.32 as=2.32 pd=16.58  ps=16.58
