@@ -455,7 +455,10 @@ chain_quiet_after_burst    at most 0    rising edges  0            0           1
 ========
 
 The supply power is the mean of vdd's current times vdd over an idle
-transient with no carrier, the 20 nA reference included.
+transient with no carrier, the 20 nA reference included. The table below
+gives the rows. power_budget is the design's own budget of 2.6 uW, which
+leaves room for the logic of the later releases, whose supply current no
+transistor row sees.
 
 .. power-table-begin
 
@@ -469,6 +472,16 @@ power_slow_hot (stretch)  at most 3  uW    2.818  -      2.818  1     amp extrac
 ========================  =========  ====  =====  =====  =====  ====  ====================================
 
 .. power-table-end
+
+The table below gives each block's share of the supply current at the
+typical corner and at the stretch row's condition. The amplifier's top
+source sets the input-referred noise and takes about three quarters of the
+total. The trim DAC draws its code's current from det_rep, which the
+detector's column carries, so the DAC's own column is that of code 00000.
+
+.. share-table-begin
+
+.. share-table-end
 
 11 Start-up
 ===========

@@ -147,6 +147,41 @@ named.
   cut's. unit_gate now carries six more MOS capacitor units (about 20 pF),
   and the bench reads 0 toggles at ff (``signoff sim``).
 
+1.18 Narrow copies kept their current
+  The first cut of the power work scaled each bias copy and receiving diode
+  by its width. The model's narrow PMOS carry nearly the same current at
+  1 um as at 2 um, so the 5 nA copies gave about 10 nA, and a 2 um
+  comparator diode left the tails near 10 nA instead of 21 nA (power bench
+  and operating-point listings at tt_1v80_27c). Every cut line is now a
+  stack of one unit in series, or a longer device, checked at every corner
+  and temperature.
+
+1.19 Half-current replica out of the follower's model bin
+  A replica follower of half XMFM's W/L at XMFM's area (5.66 by 14.14 um)
+  added 0.9 mV to the drift of det_rep less det_main from 0 to 70 C,
+  because it falls in another bin of the model. XMFR is w=7, l=17.5 in
+  XMFM's own bin, which tracks within 0.02 mV, but it sat 1.3 mV higher, so
+  the trim chose code 21 at ff_1v98_70c and the threshold read 0.67 mV
+  there. The replica's sinks are drawn 20 um long, whose lower threshold
+  takes the 1.3 mV out, and the code came back to 17 (``signoff sim`` of
+  threshold at ff).
+
+1.20 Stacked detector diode took the margin at hot
+  With the detector's and the DAC's lines at 5.7 nA, the detector's diode a
+  stack of four units and the DAC's diodes narrowed, the threshold at
+  ff_1v98_70c read 1.09 mV against 1.32 mV and chain_width_4mv 62.1 us
+  against its 50 us limit (``signoff sim`` of threshold and chain at ff).
+  ``det_dac`` at ff gave the cause: from 27 to 70 C the offset at code 15
+  rose 0.035 mV against 0.127 mV in the first cut, so the margin at the
+  trimmed code fell about 0.1 mV more by 70 C. A stack of four units at
+  5.7 nA against single sinks at 20 nA changes their current ratio with
+  temperature, and the DAC's LSB, fed from another line, does not follow
+  it. The same run with the full-current replica moved it by 0.038 mV, so
+  the replica was not the cause. ibp_det and ibp_dac are back at 20 nA with
+  the first cut's diodes, and the offset at code 15 rises 0.119 mV. That
+  costs 29 nA, and the macro draws 2.590 uW at tt_1v80_27c against the
+  2.6 uW budget.
+
 2 Amplifier
 ===========
 
@@ -379,6 +414,29 @@ named.
   hold off gate_main, so det_main rose back over the clip level and ended
   the pull and the blanking after 16 us, and data rose once after the
   300 mV burst. The fire signal is now latched until the blanking ends.
+
+3.17 Slicer's offset moved with its second stage
+  Halving the slicer's second-stage source XMB6 alone moved the built-in
+  offset from 4.4 to 7.7 mV, because XMK3 then trips at another slice1
+  level. A two-device XMK3 restored the trip point but doubled its gate and
+  slowed slice1, and slicer_delay read 96 to 107 us. XMB6 is two units in
+  series (about 9 nA) and XMK3 is w=3.05, l=6.6, which keeps the trip point
+  and the 20 um2 gate (slicer_delay 54.6, 52.8 and 65.7 us).
+
+3.18 Timer released early with a slower vpg line
+  With the vpg diode at 10 nA, startup_quiet read 2 toggles at ff_1v98_70c
+  with the 10 us ramp, and hold fell after 55 us. XCS1 of 20 fF left x1 near
+  0.7 of vdd during the ramp, so XMS23 charged tmr before the slower line
+  brought vpg down. The result also changed with the simulator's step, so
+  it was marginal before. XCS1 is now 70 fF, x1 sits near 0.85 of vdd, and
+  tmr stays at 1 mV.
+
+3.19 Half follower in main's bin needed a larger coupling capacitor
+  A half follower in XMFM's model bin (w=7, l=18) tracked det_main within
+  0.26 mV but needed XCCH at 1.7 pF to keep the 0.9 gate ratio, which took
+  0.15 dB from amp_gain and gave slicer_delay 83 us at ff_1v98_70c. XMFH is
+  w=5.7, l=14.14 at XMFM's area, and det_half sits within 1.1 mV of
+  det_main at every corner, inside the slicer's 4.4 mV.
 
 4 Testbenches
 =============
