@@ -70,7 +70,10 @@ reset
 save v(x5.xdet.gate_main) v(main5) v(rep5) v(x20.xdet.gate_main) v(main20) v(rep20)
 save v(x52.xdet.gate_main) v(main52) v(rep52) v(xin20.xdet.gate_main) v(mainin20) v(repin20)
 save v(x20.vmid)
-tran 80n 20m 0 80n
+* 160 ns: the drift between 1 and 20 ms is mostly integration error, 0.031 mV
+* at 80 ns and 0.063 mV at 160 ns at tt_1v80_27c, so the coarser step reads
+* it higher at every corner (design note 4.11).
+tran 160n 20m 0 160n
 
 foreach amplitude 5 20 52 in20
   let gate = v(x{$amplitude}.xdet.gate_main)

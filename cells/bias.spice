@@ -7,11 +7,10 @@
 * ----------------------------------------------------------------------------
 * NMOS reference and sinks
 * ----------------------------------------------------------------------------
-* Every branch is a self-cascode with all gates on iref: a stack of w=1,
-* l=20 units at high overdrive under a wide cascode in weak inversion. Four
-* units carry 20 nA, and a line of lower current has more units in series.
-* The stack keeps the noise that the amplifier multiplies by 50 low, and the
-* cascode holds the stack's drain near 0.2 V whatever the pin does.
+* Every branch is a self-cascode with all gates on iref: a W/L = 1/80 stack
+* at high overdrive under a wide cascode in weak inversion. The stack keeps
+* the noise that the amplifier multiplies by 50 low, and the cascode holds
+* the stack's drain near 0.2 V whatever the pin does.
 
 * reference
 XMR0  iref    iref nr0   vss sky130_fd_pr__nfet_01v8 w=10 l=2  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ cascode
@@ -36,75 +35,47 @@ XMX4  nx3     iref vss   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 p
 
 * ibn_cmp
 XMC0  ibn_cmp iref nc0   vss sky130_fd_pr__nfet_01v8 w=10 l=2  ad=2.9  as=2.9  pd=20.58 ps=20.58
-XMC1  nc0     iref nc1   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ 16 x 20 um, about 5 nA
+XMC1  nc0     iref nc1   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMC2  nc1     iref nc2   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMC3  nc2     iref nc3   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMC4  nc3     iref nc4   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMC5  nc4     iref nc5   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMC6  nc5     iref nc6   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMC7  nc6     iref nc7   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMC8  nc7     iref nc8   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMC9  nc8     iref nc9   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMC10 nc9     iref nc10  vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMC11 nc10    iref nc11  vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMC12 nc11    iref nc12  vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMC13 nc12    iref nc13  vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMC14 nc13    iref nc14  vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMC15 nc14    iref nc15  vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMC16 nc15    iref vss   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMC4  nc3     iref vss   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * PMOS turn feed
 XMT0  vpg     iref nt0   vss sky130_fd_pr__nfet_01v8 w=10 l=2  ad=2.9  as=2.9  pd=20.58 ps=20.58
-XMT1  nt0     iref nt1   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ 8 x 20 um, about 10 nA
+XMT1  nt0     iref nt1   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMT2  nt1     iref nt2   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMT3  nt2     iref nt3   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMT4  nt3     iref nt4   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMT5  nt4     iref nt5   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMT6  nt5     iref nt6   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMT7  nt6     iref nt7   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMT8  nt7     iref vss   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMT4  nt3     iref vss   vss sky130_fd_pr__nfet_01v8 w=1  l=20 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 * PMOS turn and sources
 * ----------------------------------------------------------------------------
 * Each cascode sits in its own well tied to its source. Body effect would
 * otherwise take most of the 0.2 V left across the top device.
-*
-* The diode is two w=3, l=16 units in series at 10 nA, which set vpg within
-* 1 mV of one w=4, l=16 device at 20 nA, the level the timer's charge source
-* is drawn for. ibp_det and ibp_dac stay single w=4 devices at 20 nA, so that
-* the detector's sinks and the DAC's LSB keep the ratio of the first cut
-* across temperature. vmid is a stack of four units at 5.7 nA. The model's
-* narrow PMOS carry nearly as much current at 1 um as at 2 um, so a line
-* cannot be cut by its width alone.
 
 * diode
-XMP0  np0a    vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=3  l=16 ad=0.87 as=0.87 pd=6.58  ps=6.58  $ two units, 10 nA
-XMP0B np0     vpg  np0a  vdd sky130_fd_pr__pfet_01v8 w=3  l=16 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XMP1  vpg     vpg  np0   np0 sky130_fd_pr__pfet_01v8 w=10 l=1  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ cascode, weak inversion
+XMP0  np0     vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=4  l=16 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ top, 64 um2 for matching
+XMP1  vpg     vpg  np0   np0 sky130_fd_pr__pfet_01v8 w=20 l=1  ad=5.8  as=5.8  pd=40.58 ps=40.58 $ cascode, weak inversion
 
 * ibp_det
-XMD0  nd0     vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=4  l=16 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ one w=4 unit, 20 nA
+XMD0  nd0     vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=4  l=16 ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMD1  ibp_det vpg  nd0   nd0 sky130_fd_pr__pfet_01v8 w=20 l=1  ad=5.8  as=5.8  pd=40.58 ps=40.58
 
 * ibp_dac
-XMK0  nk0     vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=4  l=16 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ one w=4 unit, 20 nA
+XMK0  nk0     vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=4  l=16 ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMK1  ibp_dac vpg  nk0   nk0 sky130_fd_pr__pfet_01v8 w=20 l=1  ad=5.8  as=5.8  pd=40.58 ps=40.58
 
 * ----------------------------------------------------------------------------
 * Mid-supply reference
 * ----------------------------------------------------------------------------
-* vmid is two NMOS gate-source drops at 5.7 nA rather than a divider of the
+* vmid is two NMOS gate-source drops at 20 nA rather than a divider of the
 * supply. It then follows the detector followers' own drop, which keeps
 * det_main near 0.5 V at every corner.
 
-XMV0  nv0a    vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=3  l=16 ad=0.87 as=0.87 pd=6.58  ps=6.58  $ four units, 5.7 nA
-XMV0B nv0b    vpg  nv0a  vdd sky130_fd_pr__pfet_01v8 w=3  l=16 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XMV0C nv0c    vpg  nv0b  vdd sky130_fd_pr__pfet_01v8 w=3  l=16 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XMV0D nv0     vpg  nv0c  vdd sky130_fd_pr__pfet_01v8 w=3  l=16 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XMV1  vmid    vpg  nv0   nv0 sky130_fd_pr__pfet_01v8 w=5  l=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMV2  vmid    vmid nv1   vss sky130_fd_pr__nfet_01v8 w=2  l=8.75 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ upper drop
-XMV3  nv1     nv1  vss   vss sky130_fd_pr__nfet_01v8 w=2  l=8.75 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lower drop
+XMV0  nv0     vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=4  l=16 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMV1  vmid    vpg  nv0   nv0 sky130_fd_pr__pfet_01v8 w=20 l=1  ad=5.8  as=5.8  pd=40.58 ps=40.58
+XMV2  vmid    vmid nv1   vss sky130_fd_pr__nfet_01v8 w=4  l=4  ad=1.16 as=1.16 pd=8.58  ps=8.58  $ upper drop
+XMV3  nv1     nv1  vss   vss sky130_fd_pr__nfet_01v8 w=4  l=4  ad=1.16 as=1.16 pd=8.58  ps=8.58  $ lower drop
 XMV4  vss     vmid vss   vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ 0.8 pF decoupling
 
 * ----------------------------------------------------------------------------
@@ -151,15 +122,13 @@ XMS18 vss     tmr  vss   vss sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8  as=5.8  p
 * follow the supply. The pull-up is starved from the tree and cut by x2 once
 * the stage has tripped, so no current flows once released. XMS23 then dumps
 * charge into tmr, which turns the slow ramp into a clean edge. The MIM keeps
-* x1 high during a fast ramp, before the reference has arrived. At 20 fF it
-* left x1 near 0.7 of vdd at ff_1v98_70c, where XMS23 then charged tmr and
-* released hold within 60 us while the 10 nA feed was still pulling vpg down.
+* x1 high during a fast ramp, before the reference has arrived.
 XMS19 x1      tmr  ndrop vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ first drop
 XMS20 ndrop   ndrop vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second drop
 XMS21 nstarve vpg  ns21  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starve, two in series, about 10 nA
 XMS21B ns21   vpg  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS22 x1      x2   nstarve vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cut once tripped
-XCS1  vdd     x1   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ 70 fF, x1 near 0.85 of vdd
+XCS1  vdd     x1   sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF
 XMS23 tmr     x1   vdd   vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration
 
 * buffer
@@ -205,34 +174,14 @@ cw_nc0     nc0     vss 2f
 cw_nc1     nc1     vss 2f
 cw_nc2     nc2     vss 2f
 cw_nc3     nc3     vss 2f
-cw_nc4     nc4     vss 2f
-cw_nc5     nc5     vss 2f
-cw_nc6     nc6     vss 2f
-cw_nc7     nc7     vss 2f
-cw_nc8     nc8     vss 2f
-cw_nc9     nc9     vss 2f
-cw_nc10    nc10    vss 2f
-cw_nc11    nc11    vss 2f
-cw_nc12    nc12    vss 2f
-cw_nc13    nc13    vss 2f
-cw_nc14    nc14    vss 2f
-cw_nc15    nc15    vss 2f
 cw_nt0     nt0     vss 2f
 cw_nt1     nt1     vss 2f
 cw_nt2     nt2     vss 2f
 cw_nt3     nt3     vss 2f
-cw_nt4     nt4     vss 2f
-cw_nt5     nt5     vss 2f
-cw_nt6     nt6     vss 2f
-cw_nt7     nt7     vss 2f
 cw_np0     np0     vss 2f
-cw_np0a    np0a    vss 2f
 cw_nd0     nd0     vss 2f
 cw_nk0     nk0     vss 2f
 cw_nv0     nv0     vss 2f
-cw_nv0a    nv0a    vss 2f
-cw_nv0b    nv0b    vss 2f
-cw_nv0c    nv0c    vss 2f
 cw_nv1     nv1     vss 2f
 cw_tmr     tmr     vss 6f
 cw_nq1     nq1     vss 2f

@@ -7,20 +7,17 @@
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-* ibn_cmp is sunk by the bias cell at 5 nA. The tail and the second-stage
-* source are each two repeated 20 nA copies, so that every copy draws its own
-* mismatch. The diode is long rather than narrow, because the model's narrow
-* PMOS carry more current per micron, and a 2 um diode left the copies at half
-* their current.
+* ibn_cmp is sunk by the bias cell. The tail and the second-stage source are
+* each two repeated copies of the diode, so that every copy draws its own
+* mismatch.
 
-XMB0  ibn_cmp ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=15  ad=2.32 as=2.32 pd=16.58  ps=16.58  $ 5 nA diode
+XMB0  ibn_cmp ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58  $ 20 nA diode
 XMB1  tail    ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58  $ tail, 2 x 20 nA
 XMB2  tail    ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58
 XMB3  stage2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58  $ second stage, 2 x 20 nA
 XMB4  stage2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=4   ad=2.32 as=2.32 pd=16.58  ps=16.58
 XMB5  slice_tail ibn_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ slicer tail, about 14 nA
-XMB6  slice2  ibn_cmp nb6  vdd  sky130_fd_pr__pfet_01v8 w=4    l=4   ad=1.16 as=1.16 pd=8.58   ps=8.58   $ slicer second stage, two in series, about 9 nA
-XMB6B nb6     ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=4   ad=1.16 as=1.16 pd=8.58   ps=8.58
+XMB6  slice2  ibn_cmp vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=4   ad=1.16 as=1.16 pd=8.58   ps=8.58   $ slicer second stage, about 14 nA
 
 * ----------------------------------------------------------------------------
 * Input filter
@@ -79,10 +76,6 @@ XMG1  stage2  stage1  vss  vss  sky130_fd_pr__nfet_01v8 w=10   l=0.5 ad=2.9  as=
 * A diode on each side holds slice1 within tens of millivolts of its trip,
 * and with XMK3's gate it makes the pole at slice1 that filters the ripple
 * left after the detector's own low-passes.
-* The second stage runs at about 9 nA. XMK3 is sized so that it trips at the
-* slice1 level of the former 14 nA stage and keeps that stage's 20 um2 of
-* gate. XMB6 cut alone moved the built-in offset from 4.4 to 7.7 mV, and a
-* wider XMK3 gate slowed slice1 by some 10 us.
 
 XMJ1  slice_mirror slice_main slice_tail slice_tail sky130_fd_pr__pfet_01v8 w=23.2 l=4 ad=6.73 as=6.73 pd=46.98 ps=46.98 $ 93 um2, 4 mV short
 XMJ2  slice1  slice_half slice_tail slice_tail sky130_fd_pr__pfet_01v8 w=26.2 l=4 ad=7.6 as=7.6 pd=53.0 ps=53.0
@@ -90,7 +83,7 @@ XMK1  slice_mirror slice_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16
 XMK2  slice1  slice_mirror vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=10  ad=1.16 as=1.16 pd=8.58   ps=8.58
 XMK4  slice_mirror slice_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMK5
 XMK5  slice1  slice1  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=20  ad=0.29 as=0.29 pd=2.58   ps=2.58   $ gain limit, 1/8 of XMK2
-XMK3  slice2  slice1  vss  vss  sky130_fd_pr__nfet_01v8 w=3.05 l=6.6 ad=0.88 as=0.88 pd=6.68   ps=6.68   $ same trip and gate area as at 14 nA
+XMK3  slice2  slice1  vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=5   ad=1.16 as=1.16 pd=8.58   ps=8.58   $ twice XMK2's W/L
 
 * ----------------------------------------------------------------------------
 * Output gate
@@ -122,6 +115,5 @@ cw_slice_tail   slice_tail   vss 4f
 cw_slice_mirror slice_mirror vss 3f
 cw_slice1  slice1  vss 3f
 cw_slice2  slice2  vss 3f
-cw_nb6     nb6     vss 1f
 
 .ends comparator

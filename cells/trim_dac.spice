@@ -16,7 +16,7 @@ XMR2  ibp_dac   ibp_dac   vss vss sky130_fd_pr__nfet_01v8 w=80 l=10 ad=23.2 as=2
 XMR3  turn      ibp_dac   vss vss sky130_fd_pr__nfet_01v8 w=8  l=10 ad=2.32 as=2.32 pd=16.58  ps=16.58  $ 1 nA
 XMP1  turn      turn      vdd vdd sky130_fd_pr__pfet_01v8 w=8  l=10 ad=2.32 as=2.32 pd=16.58  ps=16.58
 XMP2  unit_gate turn      vdd vdd sky130_fd_pr__pfet_01v8 w=8  l=10 ad=2.32 as=2.32 pd=16.58  ps=16.58
-XMU   unit_gate unit_gate vss vss sky130_fd_pr__nfet_01v8 w=30.8 l=10 ad=8.93 as=8.93 pd=62.18 ps=62.18 $ sets the LSB per 8 um, 0.26 nA
+XMU   unit_gate unit_gate vss vss sky130_fd_pr__nfet_01v8 w=15.4 l=10 ad=4.47 as=4.47 pd=31.38 ps=31.38 $ sets the LSB per 8 um, 0.52 nA
 
 * The switches' edges couple into unit_gate through the branches' gates, and
 * at ff_1v98_70c the step from 00000 to 01111 kicked det_rep 1.5 mV past its

@@ -33,12 +33,16 @@ WEAK_GAP_S = 0.5e-3
 WEAK_FRAME_START_S = BURST_START_S + BURST_S + WEAK_GAP_S
 WEAK_RECORD_S = WEAK_FRAME_START_S + SHORT_BITS * 2 * 250e-6 + 0.5e-3
 
-# Trim reads, wake trials, the 16-bit frames at 0.4 to 20 mV and the weak
-# burst take 25 points a carrier period. Against 160 ns steps the threshold at tt_1v80_27c read
-# 1.52 mV against 1.50 mV, and the frames' width errors moved by 2.2 us or
-# less (design note 4.9). Trapezoidal steps warp the tank, whose amplitude
-# then reads 2 % low at 320 ns, so each step's tank gain is measured by a
-# transient at that step rather than taken from the AC run.
+# Trim reads and wake trials take about 17 points a carrier period, because
+# the amplifier's rectification, which needs fine steps, grows with the square
+# of the carrier and these runs sit near 1.5 mV. At tt_1v80_27c the threshold
+# read 1.55 mV at 320, 400 and 480 ns. The 16-bit frames at 0.4 to 20 mV and
+# the weak burst take 25 points a period, where against 160 ns the width
+# errors moved by 2.2 us or less (design note 4.9). Trapezoidal steps warp the
+# tank, whose amplitude then reads 2 % low at 320 ns and 8.8 % at 480 ns, so
+# each step's tank gain is measured by a transient at that step rather than
+# taken from the AC run.
+STEADY_STEP_S = 480e-9
 STEP_S = 320e-9
 
 # Frames at 50 mV and above and the strong burst keep 50 points a period,
@@ -293,7 +297,7 @@ class Receiver:
         return times, data, traces
 
     def read(self, code, carrier_mv, dwell_s, read_s):
-        times, data, _ = self._transient(code, carrier_mv, dwell_s, "steady", STEP_S)
+        times, data, _ = self._transient(code, carrier_mv, dwell_s, "steady", STEADY_STEP_S)
         return manchester.majority_high(times, data, self.vdd, dwell_s - read_s, dwell_s)
 
     def wakes(self, code, carrier_mv):
@@ -304,11 +308,11 @@ class Receiver:
         so a quiet trial, or one whose data chatters on the carrier's ripple,
         costs about half a run.
         """
-        self._prepare(code, carrier_mv, "steady", STEP_S)
+        self._prepare(code, carrier_mv, "steady", STEADY_STEP_S)
 
         # Pause at WAKE_S
         self.session.command(PAUSE.format(time_s=WAKE_S))
-        self.session.command(f"tran {STEP_S:g} {WAKE_RECORD_S:g} 0 {STEP_S:g}")
+        self.session.command(f"tran {STEADY_STEP_S:g} {WAKE_RECORD_S:g} 0 {STEADY_STEP_S:g}")
         # The stop goes before any resume, or it fires again at the next point
         self.session.command("delete all")
         times = self.session.vector("time")
