@@ -152,9 +152,9 @@ named.
   by its width. The model's narrow PMOS carry nearly the same current at
   1 um as at 2 um, so the 5 nA copies gave about 10 nA, and a 2 um
   comparator diode left the tails near 10 nA instead of 21 nA (power bench
-  and operating-point listings at tt_1v80_27c). Every cut line is now a
+  and operating-point listings at tt_1v80_27c). Each cut line was then made a
   stack of one unit in series, or a longer device, checked at every corner
-  and temperature.
+  and temperature (commit 2bf1bd9).
 
 1.19 Half-current replica out of the follower's model bin
   A replica follower of half XMFM's W/L at XMFM's area (5.66 by 14.14 um)
@@ -162,9 +162,9 @@ named.
   because it falls in another bin of the model. XMFR is w=7, l=17.5 in
   XMFM's own bin, which tracks within 0.02 mV, but it sat 1.3 mV higher, so
   the trim chose code 21 at ff_1v98_70c and the threshold read 0.67 mV
-  there. The replica's sinks are drawn 20 um long, whose lower threshold
-  takes the 1.3 mV out, and the code came back to 17 (``signoff sim`` of
-  threshold at ff).
+  there. Replica sinks drawn 20 um long took the 1.3 mV out and brought the
+  code back to 17 (``signoff sim`` of threshold at ff, commit a796bef),
+  before the cells went back to the first cut (design note 1.21).
 
 1.20 Stacked detector diode took the margin at hot
   With the detector's and the DAC's lines at 5.7 nA, the detector's diode a
@@ -177,10 +177,24 @@ named.
   5.7 nA against single sinks at 20 nA changes their current ratio with
   temperature, and the DAC's LSB, fed from another line, does not follow
   it. The same run with the full-current replica moved it by 0.038 mV, so
-  the replica was not the cause. ibp_det and ibp_dac are back at 20 nA with
-  the first cut's diodes, and the offset at code 15 rises 0.119 mV. That
-  costs 29 nA, and the macro draws 2.590 uW at tt_1v80_27c against the
-  2.6 uW budget.
+  the replica was not the cause. With ibp_det and ibp_dac back at 20 nA and
+  the first cut's diodes, the offset at code 15 rose 0.119 mV, and the
+  macro drew 2.590 uW at tt_1v80_27c (commit 943812b).
+
+1.21 Lower-current half branch and replica failed the whole run
+  The whole sign-off of commit 943812b (``.ci/run`` in a fresh clone)
+  missed five rows that the first cut meets: threshold_offset_low read
+  0.98 mV at 70 C, sample 1 of threshold_mismatch did not wake at 0 C up
+  to 10 mV, amp_recover_quiet counted 1 toggle at ff_1v98_70c,
+  chain_bit_errors_300mv lost 1 bit at tt_1v80_27c and ss_1v62_0c, and the
+  20 mV frame at ss_1v62_0c showed another pulse count. The changes left in
+  that commit were the half branch at 40 nA on 5 pF, the replica at 36 nA
+  with the DAC's LSB halved, the slicer's second stage at 9 nA and the
+  lower vpg, vmid, ibn_cmp and far lines. The half branch and the slicer
+  set the slicer's margin, and the replica and the DAC the threshold's
+  drift, so those two pairs are the likely causes, but no run separated
+  them. The cells went back to the first cut (commit 57b94bd), and
+  power_budget stays listed in signoff/pending with these attempts.
 
 2 Amplifier
 ===========
@@ -419,24 +433,26 @@ named.
   Halving the slicer's second-stage source XMB6 alone moved the built-in
   offset from 4.4 to 7.7 mV, because XMK3 then trips at another slice1
   level. A two-device XMK3 restored the trip point but doubled its gate and
-  slowed slice1, and slicer_delay read 96 to 107 us. XMB6 is two units in
-  series (about 9 nA) and XMK3 is w=3.05, l=6.6, which keeps the trip point
-  and the 20 um2 gate (slicer_delay 54.6, 52.8 and 65.7 us).
+  slowed slice1, and slicer_delay read 96 to 107 us. XMB6 as two units in
+  series (about 9 nA) with XMK3 at w=3.05, l=6.6 kept the trip point and
+  the 20 um2 gate (slicer_delay 54.6, 52.8 and 65.7 us, commit 2bf1bd9).
+  It went back with the cells (design note 1.21).
 
 3.18 Timer released early with a slower vpg line
   With the vpg diode at 10 nA, startup_quiet read 2 toggles at ff_1v98_70c
   with the 10 us ramp, and hold fell after 55 us. XCS1 of 20 fF left x1 near
   0.7 of vdd during the ramp, so XMS23 charged tmr before the slower line
   brought vpg down. The result also changed with the simulator's step, so
-  it was marginal before. XCS1 is now 70 fF, x1 sits near 0.85 of vdd, and
-  tmr stays at 1 mV.
+  it was marginal before. XCS1 at 70 fF held x1 near 0.85 of vdd and tmr
+  at 1 mV (commit 2bf1bd9). With the first cut's vpg line the cell keeps
+  its 20 fF (design note 1.21).
 
 3.19 Half follower in main's bin needed a larger coupling capacitor
   A half follower in XMFM's model bin (w=7, l=18) tracked det_main within
   0.26 mV but needed XCCH at 1.7 pF to keep the 0.9 gate ratio, which took
-  0.15 dB from amp_gain and gave slicer_delay 83 us at ff_1v98_70c. XMFH is
-  w=5.7, l=14.14 at XMFM's area, and det_half sits within 1.1 mV of
-  det_main at every corner, inside the slicer's 4.4 mV.
+  0.15 dB from amp_gain and gave slicer_delay 83 us at ff_1v98_70c. XMFH at
+  w=5.7, l=14.14 and XMFM's area sat within 1.1 mV of det_main at every
+  corner (commit 2bf1bd9), until the cells went back (design note 1.21).
 
 4 Testbenches
 =============
@@ -527,7 +543,9 @@ named.
   0.45 ms transient at that step, by a least-squares sine fit, because 25
   points a period can miss the peak by 0.8 %. With it the threshold at
   tt_1v80_27c read 1.52 mV against 1.50 mV at 160 ns, with the same code
-  (17). The 16-bit frames moved as follows (320 ns against 160 ns, the
+  (17). With the first cut's cells, 400 and 480 ns gave the same 1.55 mV as
+  320 ns at tt_1v80_27c, so the trim's reads and the wake trials now take
+  480 ns and the frames 320 ns. The 16-bit frames moved as follows (320 ns against 160 ns, the
   whole sign-off run of 6a52445): width errors at 4 mV 31.3 against 33.5 us
   (tt) and 44.6 against 45.5 us (ff), at 20 mV 18.9 against 19.0 us and
   23.7 against 23.7 us, the same bit errors at 4, 20 and 0.4 mV, and at
@@ -552,6 +570,26 @@ named.
   procedure has it, because on a tester a code step kicks det_rep for some
   hundreds of microseconds (design note 1.17), which the bench, whose reads
   start from an operating point, does not see.
+
+4.11 Detector drift row reads integration error
+  ``det_rect`` took 620 s a corner for its 20 ms at 80 ns. At 160 ns
+  detector_drift read 0.063, 0.067 and 0.059 mV against 0.031, 0.033 and
+  0.029 mV at 80 ns, and 0.130 mV at 320 ns at tt_1v80_27c, so the figure
+  grows with the step and is mostly the trapezoidal rule's error on the
+  rectified carrier rather than a drift of the circuit. The gate shifts
+  grew by 10 to 20 % (0.0274 against 0.0227 mV at 20 mV, tt). The bench
+  runs at 160 ns, where every figure still meets its row with a third of
+  the drift limit to spare, and the coarser step read the drift higher at
+  every corner. A measurement that resolves the circuit's own drift is not
+  built yet.
+
+4.12 Sign-off order follows the rows
+  The long benches were listed first in signoff/rouself.toml so that their
+  runs would start first, but the sign-off starts a bench at the first row
+  that names it, the locked rows first. In the CI run of 943812b the
+  strong-frame bench started 1098 s into the run and ended it. The own rows
+  of chain_strong, the offset parts, det_rect and amp_burst now come first
+  among the own rows.
 
 5 Layout
 ========
