@@ -591,6 +591,18 @@ named.
   of chain_strong, the offset parts, det_rect and amp_burst now come first
   among the own rows.
 
+4.13 Coarse trim reads rejected a mismatch sample
+  With the trim's reads at 480 ns, sample 4 of threshold_mismatch was
+  rejected at 0 and at 70 C ("data is high with no carrier at code 25"),
+  in the CI run of commit 214b297, and at 320 ns the same in a ``signoff
+  sim`` run. Its code 24 sits at the edge of waking with no carrier: at
+  160 ns data rose there within the read's millisecond with and without the
+  1.65 mV carrier, at 480 ns it stayed low with both, so the binary search
+  kept bit 3 and went on upwards to code 25, where data is high with no
+  carrier. Both reads are faithful to their steps, but the search then
+  depends on a part at the edge of its range. The reads are back at 160 ns
+  and the wake trials stay at 480 ns.
+
 5 Layout
 ========
 

@@ -33,17 +33,23 @@ WEAK_GAP_S = 0.5e-3
 WEAK_FRAME_START_S = BURST_START_S + BURST_S + WEAK_GAP_S
 WEAK_RECORD_S = WEAK_FRAME_START_S + SHORT_BITS * 2 * 250e-6 + 0.5e-3
 
-# Trim reads and wake trials take about 17 points a carrier period, because
-# the amplifier's rectification, which needs fine steps, grows with the square
-# of the carrier and these runs sit near 1.5 mV. At tt_1v80_27c the threshold
-# read 1.55 mV at 320, 400 and 480 ns. The 16-bit frames at 0.4 to 20 mV and
-# the weak burst take 25 points a period, where against 160 ns the width
-# errors moved by 2.2 us or less (design note 4.9). Trapezoidal steps warp the
-# tank, whose amplitude then reads 2 % low at 320 ns and 8.8 % at 480 ns, so
-# each step's tank gain is measured by a transient at that step rather than
-# taken from the AC run.
+# Wake trials take about 17 points a carrier period, because the amplifier's
+# rectification, which needs fine steps, grows with the square of the
+# carrier and these runs sit near 1.5 mV. At tt_1v80_27c the threshold read
+# 1.55 mV at 320, 400 and 480 ns. The 16-bit frames at 0.4 to 20 mV and the
+# weak burst take 25 points a period, where against 160 ns the width errors
+# moved by 2.2 us or less (design note 4.9). Trapezoidal steps warp the tank,
+# whose amplitude then reads 2 % low at 320 ns and 8.8 % at 480 ns, so each
+# step's tank gain is measured by a transient at that step rather than taken
+# from the AC run.
 STEADY_STEP_S = 480e-9
 STEP_S = 320e-9
+
+# Trim reads keep 50 points a period. A part of threshold_mismatch whose
+# code 24 sits at the edge of waking with no carrier read low there at 320
+# and 480 ns and high at 160 ns, so the coarser search went on upwards and
+# rejected the part (design note 4.13).
+READ_STEP_S = 160e-9
 
 # Frames at 50 mV and above and the strong burst keep 50 points a period,
 # because the clipped amplifier's drift and the recovery need the finer step.
@@ -297,7 +303,7 @@ class Receiver:
         return times, data, traces
 
     def read(self, code, carrier_mv, dwell_s, read_s):
-        times, data, _ = self._transient(code, carrier_mv, dwell_s, "steady", STEADY_STEP_S)
+        times, data, _ = self._transient(code, carrier_mv, dwell_s, "steady", READ_STEP_S)
         return manchester.majority_high(times, data, self.vdd, dwell_s - read_s, dwell_s)
 
     def wakes(self, code, carrier_mv):
