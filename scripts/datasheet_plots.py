@@ -108,16 +108,22 @@ def corner_folder(out, corner):
     return folder
 
 
-def load_corner(out, corner):
-    folder = corner_folder(out, corner)
-    with open(os.path.join(folder, "model.json")) as source:
-        record = json.load(source)
+def printed_figures(log):
+    """Every 'name = number' line of a bench's log, by name."""
     printed = {}
-    with open(os.path.join(folder, "command.log"), errors="replace") as source:
+    with open(log, errors="replace") as source:
         for line in source:
             match = FIGURE.match(line.strip())
             if match:
                 printed[match.group(1)] = float(match.group(2))
+    return printed
+
+
+def load_corner(out, corner):
+    folder = corner_folder(out, corner)
+    with open(os.path.join(folder, "model.json")) as source:
+        record = json.load(source)
+    printed = printed_figures(os.path.join(folder, "command.log"))
     for name in ("transistor_threshold_mv", "threshold_error_mv"):
         if name not in printed:
             raise SystemExit(f"{folder}: the bench printed no {name}")
@@ -312,12 +318,7 @@ def printed_shares(out, folder):
     log = os.path.join(out, "spec", "power", folder, "run.log")
     if not os.path.isfile(log):
         raise SystemExit(f"{log}: the run has no power bench there")
-    printed = {}
-    with open(log, errors="replace") as source:
-        for line in source:
-            match = FIGURE.match(line.strip())
-            if match:
-                printed[match.group(1)] = float(match.group(2))
+    printed = printed_figures(log)
     names = [f"current_{block}_na" for block, _ in SHARE_BLOCKS] + ["power_uw"]
     missing = [name for name in names if name not in printed]
     if missing:
