@@ -34,7 +34,8 @@ bias and recovery timer) are simulated from their schematics with
 estimated wire loads.
 
 The macro holds no logic. The host keeps the trim code, drives trim[4:0] as
-static levels and decodes the Manchester data itself.
+static levels from power-up and holds them, and decodes the Manchester data
+itself.
 
 The block diagram below shows the signal path and the bias.
 
@@ -64,16 +65,16 @@ The block diagram below shows the signal path and the bias.
 
 The macro has the following pins.
 
-============  ===========  ===========================================================
+============  ===========  =======================================================================================
 Pin           Direction    Description
-============  ===========  ===========================================================
+============  ===========  =======================================================================================
 vdd           supply       1.62 to 1.98 V
 vss           supply       ground and substrate
 lf_in         analog in    coil, whose other end is vss
 iref          analog in    20 nA reference current sunk by the macro
-trim[4:0]     digital in   threshold code, static, vdd levels; 00000 is the least sensitive
+trim[4:0]     digital in   threshold code, vdd levels, driven from power-up and held; 00000 is the least sensitive
 data          digital out  high while a carrier above threshold is present, low during start-up
-============  ===========  ===========================================================
+============  ===========  =======================================================================================
 
 3 Operating conditions
 ======================
@@ -162,6 +163,12 @@ both at each corner.
 The density is the .noise output at amp_out divided by the gain at each
 frequency. The band of the noise rows, 10 kHz to 1 MHz, is shaded.
 
+The rms figures of amp_noise and amp_noise_stretch divide the band's output
+noise by the gain at 125 kHz, so they leave out the input-referred noise
+above the amplifier's upper -3 dB frequency. Integrated from the density
+above, the noise is higher and fails the stretch row's 35 uV at
+tt_1v80_27c and ff_1v98_70c.
+
 6 Detector, trim and threshold
 ==============================
 
@@ -185,7 +192,12 @@ The procedure is product code (rouself/trim.py), used alike by the
 testbenches, by the model and by a production tester. At 27 C and 1.8 V a
 steady 1.65 mV carrier is applied. For bit 4 down to bit 0 the bit is set,
 the chain dwells 1 ms, and data is read as its majority level over the last
-0.2 ms. The bit stays set while data is low. The result is that code plus
+0.2 ms. Each read must start with the part settled at its code, as in the
+testbenches, which solve the operating point at each code. On a running
+part a code step kicks det_rep for longer than the 1 ms dwell, and a
+search that stepped the code on a running part at tt_1v80_27c ended one
+code less sensitive than the lowest code that wakes at 1.65 mV. The bit
+stays set while data is low. The result is that code plus
 one, the lowest code that wakes at 1.65 mV. The target sits near the
 middle of the 1.0 to 2.0 mV window, so that a part with 3 mV of offset of
 either sign on the comparator stays inside the window at 0 and 70 C with
@@ -505,10 +517,12 @@ Total power, from vdd               uW    2.826        2.818
 
 The start-up bench ramps vdd with no carrier and times the amplifier and
 the detector to their operating points; the data pin must stay low
-throughout, also when the code steps from 00000 to 01111 at 60 ms. The
-start-up timer holds the detector clamps and the data gate for 10 to 20 ms,
-the recovery cell keeps the amplifier's feedback network tied until then,
-and the blanking goes on about 300 us past the release.
+throughout, also when the code steps from 00000 to 01111 at 60 ms. A step
+that sets bit 4 after the release can raise data once with no carrier, as
+it did at ff_1v98_70c, so the host drives the code from power-up and holds
+it. The start-up timer holds the detector clamps and the data gate for 10
+to 20 ms, the recovery cell keeps the amplifier's feedback network tied
+until then, and the blanking goes on about 300 us past the release.
 
 .. startup-table-begin
 
@@ -565,7 +579,9 @@ inside the sign-off. The other blocks are not drawn yet.
 
 The rows below are not met in this release. signoff/pending lists each with
 its best figure and the attempts made, and the design notes named give the
-causes. Every other row of the sign-off is met at every corner.
+causes. amp_noise_stretch is the exception, because the sign-off counts it
+as met by its bench's convention (section 5.2), so it is not in
+signoff/pending. Every other row of the sign-off is met at every corner.
 
 =================================  ============================================================
 Row                                Limitation
@@ -579,6 +595,12 @@ chain_quiet_after_burst            At ff_1v98_70c data rises once between a 100 
                                    the 4 mV frame, which still decodes.
 model_false_wakes                  At ff_1v98_70c the model's .noise-based estimate is 10^-4.8
                                    false wakes per second, against 10^-7.5.
+power_budget                       At tt_1v80_27c the supply power is 2.826 uW, over the
+                                   design's own budget of 2.6 uW (section 10, design notes
+                                   1.18 to 1.21).
+amp_noise_stretch (stretch)        Integrated from the density of section 5.2, the noise is
+                                   over 35 uV rms at tt_1v80_27c and ff_1v98_70c. The row's
+                                   figure divides by the gain at 125 kHz.
 =================================  ============================================================
 
 The largest carrier that decodes at every corner is 50 mV peak, with the

@@ -567,9 +567,10 @@ named.
   (tt_1v80_27c). Whole trials were kept, and the second millisecond now
   stops at its first low point, which gives the same answer at a lower
   cost when data chatters. The trim's 1 ms dwell was left as the product
-  procedure has it, because on a tester a code step kicks det_rep for some
-  hundreds of microseconds (design note 1.17), which the bench, whose reads
-  start from an operating point, does not see.
+  procedure has it, because on a tester a code step kicks det_rep (design
+  note 1.17), which the bench, whose reads start from an operating point,
+  does not see. The kick outlasts the dwell, so a tester's reads must also
+  start from the part settled at its code (datasheet section 6.2).
 
 4.11 Detector drift row reads integration error
   ``det_rect`` took 620 s a corner for its 20 ms at 80 ns. At 160 ns

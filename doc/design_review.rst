@@ -443,3 +443,10 @@ empty HOME) unless a run is named.
        first cut's currents.
      - Row power_budget: 2.826 uW at tt_1v80_27c, over 2.6: listed in
        signoff/pending with the three attempts. power_slow_hot 2.818 uW.
+   * - R37
+     - Documents took the noise rows as the density's integral and code
+       steps on a running part as settled.
+     - low
+     - Datasheet sections 1, 2, 5.2, 6.2, 11 and 14, README section 1 and
+       the trim module.
+     - Documents only.

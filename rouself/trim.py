@@ -9,7 +9,9 @@
 #
 # which applies trim[4:0] = code and a steady carrier of carrier_mv peak at
 # lf_in (0 for none), waits dwell_s, and returns the data pin's majority
-# level over the last read_s of the dwell.
+# level over the last read_s of the dwell. Each read starts from the part
+# settled at its code, because a code step on a running part kicks det_rep
+# for longer than the dwell.
 
 from dataclasses import dataclass, field
 

@@ -36,7 +36,10 @@ with estimated wire loads). The last column names which; it is read off
 the netlists in the run folders, because in this configuration signoff's
 values file and messages call every row 'schematic', also where the
 amplifier ran extracted. Rows that are not met stand in signoff/pending
-with their reasons and best figures.
+with their reasons and best figures. The noise rows divide the band's output
+noise by the gain at 125 kHz, so the sign-off counts amp_noise_stretch as
+met, although integrated from the input-referred density it fails its 35 uV
+at tt_1v80_27c and ff_1v98_70c (datasheet section 5.2).
 
 The error and noise model (rouself/model.py) takes its parameters from block
 runs of the amplifier, the comparator and the detector with the DAC at each
